@@ -1,0 +1,45 @@
+PYTHON ?= python3
+CONFIG := signoff/rimpix.toml
+CORNER ?= typical
+BENCH ?= frame
+
+.PHONY: all rtl gmid bench frame plot test signoff ci clean
+
+all: rtl
+
+# LOGIC
+rtl: build/rtl/sequencer_cosim.vvp
+
+build/rtl/sequencer_cosim.vvp: rtl/sequencer.sv benches/lib/sequencer_cosim.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -s sequencer_cosim -o $@ $^
+
+# SIZING TABLES
+gmid:
+	$(PYTHON) -m rimpix.gmid
+	$(PYTHON) -m rimpix.gmid --process ss --temp -20
+	$(PYTHON) -m rimpix.gmid --process ff --temp 85
+
+# ONE BENCH AT ONE CORNER
+bench: rtl
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# MAIN JOB: a frame sequence at typical and its plot
+frame: rtl
+	signoff sim $(CONFIG) frame --corner typical
+	$(PYTHON) -m rimpix.plot frame build/signoff/rimpix.sim.frame/spec/frame/typical doc/frame_typical.png
+
+test: rtl
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  signoff run $$config || exit 1; \
+	done
+
+ci:
+	bash .ci/run
+
+clean:
+	rm -rf build

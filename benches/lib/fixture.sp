@@ -1,0 +1,67 @@
+* CHANNEL UNDER TEST
+* Frame n starts at 10 ns + n * 200 ns. The deck sets the detector current, the test pin (node test) and
+* .param code, and may set gain_code.
+.param gain_code=15
+.param code_bit0='code - 2*floor(code/2)'
+.param code_bit1='floor(code/2) - 2*floor(code/4)'
+.param code_bit2='floor(code/4) - 2*floor(code/8)'
+.param code_bit3='floor(code/8) - 2*floor(code/16)'
+.param code_bit4='floor(code/16) - 2*floor(code/32)'
+.param code_bit5='floor(code/32) - 2*floor(code/64)'
+.param code_bit6='floor(code/64) - 2*floor(code/128)'
+.param code_bit7='floor(code/128) - 2*floor(code/256)'
+.param gain_bit0='gain_code - 2*floor(gain_code/2)'
+.param gain_bit1='floor(gain_code/2) - 2*floor(gain_code/4)'
+.param gain_bit2='floor(gain_code/4) - 2*floor(gain_code/8)'
+.param gain_bit3='floor(gain_code/8) - 2*floor(gain_code/16)'
+
+xdut det out sample clk rst fsh fpre s0 pha phb inj sar
++ code7 code6 code5 code4 code3 code2 code1 code0 gain3 gain2 gain1 gain0 vdda vddh 0 channel
+
+* SUPPLIES
+vdda vdda_source vdda_step {vdd}
+vddh vddh_source 0 {vddh}
+xr_vdda vdda_source vdda 0 rppd w=20u l=0.5u
+xr_vddh vddh_source vddh 0 rppd w=20u l=0.5u
+xc_vdda vdda 0 cap_cmim w=30u l=30u
+xc_vddh vddh 0 cap_cmim w=20u l=20u
+
+* SENSOR AND SAR-DAC
+xsensor det 0 cap_cmim w=8.165u l=8.165u
+xsar out sample 0 sar_load
+
+* CLOCK
+vclk clk_source 0 pulse(0 {vdd} 0 0.2n 0.2n 4.8n 10n)
+xr_clk clk_source clk 0 rppd w=1u l=2u
+
+* SEQUENCER
+vreset reset_n 0 pwl(0 0 5n 0 5.2n {vdd})
+.model sequencer_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer_cosim.vvp"]
+.model logic_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p)
+.model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=200p t_fall=200p)
+alogic_in [clk reset_n test] [clk_d reset_d test_d] logic_in
+asequencer [clk_d reset_d test_d] [q7 q6 q5 q4 q3 q2 q1 q0] sequencer_model
+alogic_out [q7 q6 q5 q4 q3 q2 q1 q0] [rst_q fsh_q fpre_q s0_q pha_q phb_q inj_q sar_q] logic_out
+* the sequencer's output stages, about 500 Ohm each
+xr_rst rst_q rst 0 rppd w=1u l=1.8u
+xr_fsh fsh_q fsh 0 rppd w=1u l=1.8u
+xr_fpre fpre_q fpre 0 rppd w=1u l=1.8u
+xr_s0 s0_q s0 0 rppd w=1u l=1.8u
+xr_pha pha_q pha 0 rppd w=1u l=1.8u
+xr_phb phb_q phb 0 rppd w=1u l=1.8u
+xr_inj inj_q inj 0 rppd w=1u l=1.8u
+xr_sar sar_q sar 0 rppd w=1u l=1.8u
+
+* STATIC CODES
+vcode7 code7 0 {vdd*code_bit7}
+vcode6 code6 0 {vdd*code_bit6}
+vcode5 code5 0 {vdd*code_bit5}
+vcode4 code4 0 {vdd*code_bit4}
+vcode3 code3 0 {vdd*code_bit3}
+vcode2 code2 0 {vdd*code_bit2}
+vcode1 code1 0 {vdd*code_bit1}
+vcode0 code0 0 {vdd*code_bit0}
+vgain3 gain3 0 {vddh*gain_bit3}
+vgain2 gain2 0 {vddh*gain_bit2}
+vgain1 gain1 0 {vddh*gain_bit1}
+vgain0 gain0 0 {vddh*gain_bit0}

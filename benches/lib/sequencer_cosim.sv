@@ -1,0 +1,23 @@
+// Sequencer with one input and one output vector, for ngspice's d_cosim.
+`timescale 1ns / 1ps
+
+module sequencer_cosim (
+    input  logic [2:0] pins,   // clk, rst_n, test
+    output logic [7:0] phase   // rst fsh fpre s0 pha phb inj sar, from bit 7 down
+);
+
+  sequencer core (
+      .clk  (pins[2]),
+      .rst_n(pins[1]),
+      .test (pins[0]),
+      .rst  (phase[7]),
+      .fsh  (phase[6]),
+      .fpre (phase[5]),
+      .s0   (phase[4]),
+      .pha  (phase[3]),
+      .phb  (phase[2]),
+      .inj  (phase[1]),
+      .sar  (phase[0])
+  );
+
+endmodule

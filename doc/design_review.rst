@@ -1,0 +1,116 @@
+Design review of the plan
+=========================
+
+The plan was reviewed once before any circuit was drawn, by readers who had only the requirements and the
+plan. Each fault below was worked through with a concrete case and fixed in the plan. No limit was eased.
+The table names the bench or test that now covers each case, and what it shows in the current schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Thin-oxide switches on the 0.5 V nodes have V_GS of 0.58 V at slow_cold, below threshold. S0 alone
+       would add 7 to 73 kOhm to R_in outside the tune loop, and widening the switches puts vdda-driven gate
+       charge on the summing node.
+     - breaks gain, compression, supply step
+     - Every pixel switch is an sg13_hv_nmos driven between ground and vddh. The drivers shift to vddh after
+       the non-overlap logic, and the tune replica holds a copy of S0.
+     - ``gain`` and ``transfer`` at slow_cold, ``supply``
+   * - 2
+     - An NMOS sampling switch in the SAR-DAC fixture stops conducting near 0.6 V (0.43 V at slow_cold) while
+       the output reaches 0.9 V, so 1000 photons would be sampled clipped.
+     - breaks the main function
+     - The fixture's switch is an sg13_hv_nmos on vddh, and every channel bench reads the SAR-DAC node.
+     - ``frame``, ``settle`` and every channel bench read ``xsar.held``
+   * - 3
+     - PMOS cascode gates made against vdda make the folding nodes follow vdda, and the input device's
+       overlap couples 0.2 to 0.8 fC into the input for a 50 mV step.
+     - breaks supply step
+     - Cascode gates over the input pairs' drains are biased against ground.
+     - ``supply``
+   * - 4
+     - One reference line fed the CSA and the FCF virtual ground, so any change reached the output 3.7 times
+       over, and the injection dump and pre-charge kicked it.
+     - breaks supply step, ENC
+     - The CSA reference is sampled in reset and held, vfcf is filtered, and vpre and vdump have their own
+       buffers. The string current has at least 60 dB of supply rejection.
+     - ``supply``, ``noise``
+   * - 5
+     - The ENC method read the spectrum at the FCF input and missed R_in, S0, the trim, the OTA and the
+       frozen kT/C of the pre-charge.
+     - breaks ENC
+     - Weight the current noise into the FCF summing node and add the sampled terms, saying so.
+     - ``noise`` prints each term
+   * - 6
+     - With the reference at 0.5 V and a 0.25 to 0.3 V kink, 1000 photons drive the CSA to 0.05 to 0.14 V,
+       where it clips.
+     - breaks compression at slow_cold
+     - vcsa is 0.62 V, 0.12 V above vfcf, and the compression device is sized from a C(V) sweep at slow_cold
+       with vcsa at its low tolerance.
+     - ``transfer`` prints the CSA minimum at every corner
+   * - 7
+     - A reference tapped from the constant-gm current is PTAT and falls to 0.42 V at -20 C, so the CSA
+       clips before the kink.
+     - breaks compression
+     - References come from a temperature-stable source through one string.
+     - ``transfer`` at both temperature ends
+   * - 8
+     - After a 1000-photon frame an unbuffered pre-charge leaves 0.16 to 0.23 V that raises the next zero.
+     - breaks main_typical
+     - Two-step reset: the capacitor is shorted, then charged from a buffered vpre.
+     - ``frame`` reads one photon right after 1000
+   * - 9
+     - A Miller OTA with a weak-inversion pair slews at 15 to 25 mV/ns, so the flip spills into the signal
+       window and a full-swing SAR-DAC step leaves 5 mV at 40 ns.
+     - breaks settle, erodes gain
+     - Slew-boosted class-AB input stage.
+     - ``settle`` runs both step orders
+   * - 10
+     - Measuring charge at codes 16 to 255 by transient costs 240 transients a sample.
+     - makes the DAC rows unrunnable
+     - DNL from one DC sweep, charge from the DC currents and a charge-versus-current curve of the pixel
+       path, checked by direct transients at codes 16, 128 and 255.
+     - ``dac`` prints the curve's disagreement with the direct transients
+
+Second reading
+--------------
+
+A second reading of the plan found four more cases. Each holds for the plan as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 46 30 20
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - 11
+     - The supply step read only at mid-baseline, the flip and mid-signal misses the inner window edges, where
+       a lasting shift and a glitch add. A step just after S0 closes at 80 ns can exceed the limit while the
+       three plan instants pass.
+     - The step also lands just before 70 ns, just after 80 ns and just before 130 ns. The largest absolute
+       shift counts.
+     - ``supply`` (six instants)
+   * - 12
+     - About 18 points from 0 to 1000 photons leave 59 photons between neighbours, so an output that clips at
+       950 photons still shows 17 uV per photon.
+     - A close pair at 990 and 1000 photons is part of the transfer, and its slope is in the minimum.
+     - ``transfer``
+   * - 13
+     - The ENC estimate leaves out the OTA output noise that the SAR samples in store (about 45 e- for a
+       60 uA OTA with a 4 ns loop).
+     - A .noise run of the FCF output in store with the 2.5 pF load is integrated, referred to the input and
+       added in quadrature. The OTA term through R_in is carried too.
+     - ``noise`` prints the store term
+   * - 14
+     - The DAC rows bind at every corner but the plan ran them at typical. At slow_cold the pixel mirror and
+       the cascoded sink lose 120 mV of headroom and can leave saturation at code 255.
+     - The project adds its own rows that run both DAC figures with 20 samples at all three corners.
+     - ``dac`` rows ``dac_dnl_corners`` and ``dac_charge_corners``

@@ -1,0 +1,237 @@
+"""Post scripts of the rimpix benches: read a run's log and data, print figures as `name = number`."""
+
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from rimpix import measure
+from rimpix.measure import MeasureError
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+LINE = re.compile(rf"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*({NUMBER})\s*$")
+
+
+def read_values(log_path):
+    """Every `name = number` line of a log; a name printed twice with two values is an error."""
+    path = Path(log_path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    values = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = LINE.match(line)
+        if not match:
+            continue
+        name, value = match.group(1), float(match.group(2))
+        if name in values and values[name] != value:
+            raise MeasureError(f"{name} is printed twice with different values")
+        values[name] = value
+    return values
+
+
+def series(values, prefix, count=None):
+    """Values named prefix0, prefix1, ... in index order; a gap is an error."""
+    found = {}
+    pattern = re.compile(rf"^{re.escape(prefix)}(\d+)$")
+    for name, value in values.items():
+        match = pattern.match(name)
+        if match:
+            found[int(match.group(1))] = value
+    if not found:
+        raise MeasureError(f"no values named {prefix}N")
+    indices = sorted(found)
+    if indices != list(range(len(indices))):
+        raise MeasureError(f"{prefix}N has a gap: {indices}")
+    if count is not None and len(indices) != count:
+        raise MeasureError(f"{prefix}N has {len(indices)} values, {count} expected")
+    return np.array([found[index] for index in indices])
+
+
+def need(values, *names):
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasureError(f"missing from the log: {', '.join(missing)}")
+    return [values[name] for name in names]
+
+
+def read_columns(path, columns):
+    """A whitespace table written by ngspice's wrdata (with wr_vecnames and wr_singlescale)."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    lines = path.read_text().split("\n")
+    header = lines[0].split()
+    if columns is None:
+        columns = len(header)
+    if len(header) != columns or columns < 2:
+        raise MeasureError(f"{path}: {len(header)} columns, {columns} expected")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        if not line.strip():
+            continue
+        try:
+            row = [float(field) for field in line.split()]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not numeric") from None
+        if len(row) != columns:
+            raise MeasureError(f"{path}:{number}: {len(row)} fields, {columns} expected")
+        rows.append(row)
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
+    return header, np.array(rows)
+
+
+# FIGURES
+
+def gain(values, folder):
+    photons = series(values, "photons")
+    output = series(values, "out", photons.size)
+    slope = measure.least_squares_slope(photons, output)
+    return {"mv_per_photon": 1e3 * slope}
+
+
+def transfer(values, folder):
+    photons = series(values, "photons")
+    output = series(values, "out", photons.size)
+    csa = series(values, "csa", photons.size)
+    return {
+        "min_slope_uv_per_photon": 1e6 * measure.least_slope(photons, output),
+        "csa_min_v": float(np.min(csa)),
+        "swing_mv": 1e3 * float(output[np.argmax(photons)] - output[np.argmin(photons)]),
+    }
+
+
+def supply(values, folder):
+    stepped = series(values, "stepped")
+    quiet = series(values, "quiet", stepped.size)
+    return {"shift_mv": 1e3 * measure.worst_shift(stepped, quiet)}
+
+
+def settle(values, folder):
+    sampled = series(values, "sampled")
+    final = series(values, "final", sampled.size)
+    return {"error_mv": 1e3 * measure.worst_shift(sampled, final)}
+
+
+def power(values, folder):
+    _, table = read_columns(Path(folder) / "supply_current.dat", 3)
+    vdd, vddh, start, stop = need(values, "vdd_v", "vddh_v", "window_start", "window_stop")
+    # the supplies' own currents flow into their positive node, so a load draws a negative branch current
+    watts = measure.average_power(table[:, 0], [-table[:, 1], -table[:, 2]], [vdd, vddh], start, stop)
+    return {"uw": 1e6 * watts}
+
+
+def startup(values, folder):
+    """Each supply-ramp case is written as startup_NAME.dat: time, then every bias current and reference."""
+    times = {}
+    for path in sorted(Path(folder).glob("startup_*.dat")):
+        header, table = read_columns(path, None)
+        name = path.stem[len("startup_"):]
+        ramp_end = need(values, f"ramp_end_{name}")[0]
+        times[name] = max(measure.settle_time(table[:, 0], table[:, column], ramp_end)
+                          for column in range(1, table.shape[1]))
+    expected = int(need(values, "cases")[0])
+    if len(times) != expected:
+        raise MeasureError(f"{len(times)} start-up records, {expected} expected")
+    figures = {f"{name}_us": 1e6 * value for name, value in times.items()}
+    figures["settle_us"] = max(figures.values())
+    return figures
+
+
+def stability(values, folder):
+    """Every loop's probe runs, written as loop_NAME.dat: frequency, then re and im of v(x) and i(probe) under
+    voltage injection, then of v(x) and i(probe) under current injection."""
+    margins = {}
+    for path in sorted(Path(folder).glob("loop_*.dat")):
+        _, table = read_columns(path, 9)
+        vx1, i1, vx2, i2 = (table[:, 1 + 2 * k] + 1j * table[:, 2 + 2 * k] for k in range(4))
+        loop = measure.tian_loop_gain(vx1, i1, vx2, i2)
+        margins[path.stem[len("loop_"):]] = measure.phase_margin(table[:, 0], loop)
+    expected = int(need(values, "loops")[0])
+    if len(margins) != expected:
+        raise MeasureError(f"{len(margins)} loop files, {expected} loops expected")
+    figures = {f"pm_{name}_deg": margin for name, margin in margins.items()}
+    figures["min_phase_margin_deg"] = min(margins.values())
+    return figures
+
+
+def dac(values, folder):
+    currents = series(values, "dc_current", 256)
+    codes = np.arange(256)
+    curve_currents = series(values, "curve_current")
+    curve_charges = series(values, "curve_charge", curve_currents.size)
+    order = np.argsort(curve_currents)
+    charges = measure.charge_from_current(currents[16:], curve_currents[order], curve_charges[order])
+    figures = {
+        "dnl_lsb": measure.dnl(currents),
+        "charge_error_pct": measure.charge_error_pct(codes[16:], charges),
+    }
+    # the curve against direct transients
+    for code in (16, 128):
+        direct = need(values, f"direct_charge_{code}")[0]
+        figures[f"curve_vs_direct_{code}_pct"] = 100.0 * (charges[code - 16] / direct - 1.0)
+    return figures
+
+
+def noise(values, folder):
+    _, front = read_columns(Path(folder) / "front_noise.dat", 2)
+    _, ota = read_columns(Path(folder) / "ota_noise.dat", 2)
+    charge_gain, r_in, c_sum, c_fcf, temp, mv_per_photon, store_rms = need(
+        values, "charge_gain", "r_in", "c_sum", "c_fcf", "temp_c", "mv_per_photon", "store_rms_v")
+    freq = front[:, 0]
+    if not np.allclose(ota[:, 0], freq, rtol=1e-6):
+        raise MeasureError("the two noise runs use different frequencies")
+    # OTA voltage noise at the summing node, as a current through R_in and the node's capacitance
+    ota_current = ota[:, 1] * np.abs(1.0 / r_in + 2j * np.pi * freq * c_sum)
+    volts_per_electron = 1e-3 * mv_per_photon / measure.PHOTON_ELECTRONS
+    terms = {
+        "enc_front_e": measure.enc_electrons(freq, front[:, 1], charge_gain),
+        "enc_ota_e": measure.enc_electrons(freq, ota_current, charge_gain),
+        "enc_precharge_ktc_e": measure.ktc_electrons(c_fcf, temp, volts_per_electron),
+        "enc_store_e": store_rms / volts_per_electron,
+    }
+    terms["enc_e"] = measure.quadrature(*terms.values())
+    return terms
+
+
+FIGURES = {
+    "gain": gain,
+    "transfer": transfer,
+    "supply": supply,
+    "settle": settle,
+    "power": power,
+    "stability": stability,
+    "startup": startup,
+    "dac": dac,
+    "noise": noise,
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("bench", choices=sorted(FIGURES))
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
+    args = parser.parse_args(argv)
+    if not args.folder:
+        print("no run folder: give one or set SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    try:
+        values = read_values(Path(args.folder) / "run.log")
+        figures = FIGURES[args.bench](values, args.folder)
+    except MeasureError as error:
+        print(f"{args.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"{args.bench}: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

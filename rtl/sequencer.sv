@@ -1,0 +1,55 @@
+// Frame sequencer of the rimpix pixel channel: twenty 10 ns cycles a frame.
+`timescale 1ns / 1ps
+
+module sequencer (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic test,     // injection strobe in every frame while high
+    output logic rst,      // CSA reset and reference hold
+    output logic fsh,      // FCF capacitor shorted
+    output logic fpre,     // FCF capacitor pre-charged
+    output logic s0,       // R_in to the summing node
+    output logic pha,      // H-bridge orientation A
+    output logic phb,      // H-bridge orientation B
+    output logic inj,      // injection strobe
+    output logic sar       // SAR-DAC tracks
+);
+
+  localparam int unsigned FRAME = 20;
+
+  // FRAME COUNTER
+  logic [4:0] cycle;
+  logic [4:0] cycle_next;
+  logic       test_frame;
+
+  assign cycle_next = (cycle == FRAME - 1) ? '0 : cycle + 1'b1;
+
+  // The test pin is taken once a frame so that a strobe is never cut short.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      cycle      <= FRAME - 1;
+      test_frame <= 1'b0;
+    end else begin
+      cycle <= cycle_next;
+      if (cycle_next == 0) test_frame <= test;
+    end
+  end
+
+  // PHASE DECODE
+  // Outputs are registered on the cycle they belong to, so every phase edge sits on a clock edge.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      {rst, fsh, fpre, s0, pha, phb, inj, sar} <= '0;
+    end else begin
+      rst  <= cycle_next <= 1;
+      fsh  <= cycle_next == 0;
+      fpre <= cycle_next == 1;
+      s0   <= (cycle_next >= 2 && cycle_next <= 6) || (cycle_next >= 8 && cycle_next <= 12);
+      pha  <= cycle_next >= 2 && cycle_next <= 6;
+      phb  <= cycle_next >= 7;
+      inj  <= (cycle_next == 6 || cycle_next == 7) && test_frame;
+      sar  <= cycle_next >= 13 && cycle_next <= 16;
+    end
+  end
+
+endmodule

@@ -1,0 +1,135 @@
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from rimpix import post
+from rimpix.measure import MeasureError
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_gain_run_gives_known_slope(capsys):
+    assert post.main(["gain", str(CASES / "gain_run")]) == 0
+    assert capsys.readouterr().out.strip() == "mv_per_photon = 1.6"
+
+
+def test_garbled_value_fails():
+    # out3 carries a unit, so the line is not read and out3 is missing
+    assert post.main(["gain", str(CASES / "garbled_run")]) == 1
+
+
+def test_missing_log_fails(tmp_path):
+    assert post.main(["gain", str(tmp_path)]) == 1
+
+
+def test_missing_folder_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert post.main(["gain"]) == 2
+
+
+def test_value_printed_twice_differently_fails(tmp_path):
+    (tmp_path / "run.log").write_text("out0 = 1\nout0 = 2\n")
+    with pytest.raises(MeasureError):
+        post.read_values(tmp_path / "run.log")
+
+
+def test_series_refuses_gaps():
+    with pytest.raises(MeasureError):
+        post.series({"out0": 1.0, "out2": 2.0}, "out")
+    with pytest.raises(MeasureError):
+        post.series({"out0": 1.0, "out1": 2.0}, "out", 3)
+    assert list(post.series({"out1": 2.0, "out0": 1.0, "outer": 5.0}, "out")) == [1.0, 2.0]
+
+
+def test_power_run_known_answer(capsys):
+    assert post.main(["power", str(CASES / "power_run")]) == 0
+    printed = capsys.readouterr().out.strip()
+    assert printed.startswith("uw = ")
+    assert float(printed.split("=")[1]) == pytest.approx(1e6 * (1.2 * 400e-6 + 2.5 * 8e-6), rel=0.01)
+
+
+def test_power_refuses_truncated_table(tmp_path):
+    shutil.copy(CASES / "power_run" / "run.log", tmp_path / "run.log")
+    lines = (CASES / "power_run" / "supply_current.dat").read_text().splitlines()
+    (tmp_path / "supply_current.dat").write_text("\n".join(lines[:100] + ["1e-7 garbage"]) + "\n")
+    assert post.main(["power", str(tmp_path)]) == 1
+
+
+def test_supply_picks_worst_instant(tmp_path, capsys):
+    (tmp_path / "run.log").write_text("stepped0 = 0.5003\nquiet0 = 0.5\nstepped1 = 0.4991\nquiet1 = 0.5\n")
+    assert post.main(["supply", str(tmp_path)]) == 0
+    assert capsys.readouterr().out.strip() == "shift_mv = 0.9"
+
+
+def test_transfer_reports_least_slope_and_csa_floor(tmp_path, capsys):
+    photons = [0, 500, 990, 1000]
+    output = [0.2, 0.6, 0.7, 0.7001]
+    csa = [0.62, 0.3, 0.2, 0.19]
+    text = "".join(f"photons{k} = {n}\nout{k} = {v}\ncsa{k} = {c}\n"
+                   for k, (n, v, c) in enumerate(zip(photons, output, csa)))
+    (tmp_path / "run.log").write_text(text)
+    assert post.main(["transfer", str(tmp_path)]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert float(figures["min_slope_uv_per_photon"]) == pytest.approx(10.0, rel=1e-3)
+    assert float(figures["csa_min_v"]) == pytest.approx(0.19)
+    assert float(figures["swing_mv"]) == pytest.approx(500.1)
+
+
+def test_read_columns_checks_width(tmp_path):
+    (tmp_path / "table.dat").write_text("a b\n1 2\n3 4\n")
+    header, table = post.read_columns(tmp_path / "table.dat", 2)
+    assert header == ["a", "b"] and table.shape == (2, 2)
+    with pytest.raises(MeasureError):
+        post.read_columns(tmp_path / "table.dat", 3)
+
+
+def write_probe(path, gain, first, second):
+    # a two-pole amplifier -G(s) behind 1 kOhm into x, 5 kOhm load at y
+    freq = np.logspace(0, 10, 2001)
+    amplifier = gain / ((1 + 1j * freq / first) * (1 + 1j * freq / second))
+    r1, r2 = 1e3, 5e3
+    denominator = r2 * (amplifier + 1) + r1
+    vy1 = -r2 / denominator
+    v2 = r1 * r2 / denominator
+    columns = [vy1 + 1, vy1 / r2, v2, v2 / r2]
+    rows = []
+    for index, f in enumerate(freq):
+        fields = [f"{f:.8e}"] + [f"{part:.10e}" for c in columns for part in (c[index].real, c[index].imag)]
+        rows.append(" ".join(fields))
+    path.write_text("frequency " + " ".join(f"c{k}" for k in range(8)) + "\n" + "\n".join(rows) + "\n")
+
+
+def test_stability_needs_every_loop(tmp_path, capsys):
+    # loop gain 1.2e4 * 5/6 = 1e4 with poles at 1 kHz and 10 MHz gives about 52 degrees
+    write_probe(tmp_path / "loop_csa.dat", 1.2e4, 1e3, 1e7)
+    write_probe(tmp_path / "loop_fcf.dat", 1.2e4, 1e3, 1e6)
+    (tmp_path / "run.log").write_text("loops = 3\n")
+    assert post.main(["stability", str(tmp_path)]) == 1
+    (tmp_path / "run.log").write_text("loops = 2\n")
+    assert post.main(["stability", str(tmp_path)]) == 0
+    figures = {name: float(value) for name, value in
+               (line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())}
+    assert figures["pm_csa_deg"] == pytest.approx(51.8, abs=1.0)
+    assert figures["pm_fcf_deg"] < 25
+    assert figures["min_phase_margin_deg"] == figures["pm_fcf_deg"]
+
+
+def test_dac_run_known_answer(capsys):
+    assert post.main(["dac", str(CASES / "dac_run")]) == 0
+    figures = {name: float(value) for name, value in
+               (line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())}
+    lsb = (255.3 / 255)
+    assert figures["dnl_lsb"] == pytest.approx(1.3 / lsb - 1, rel=1e-3)
+    # code 16 carries the offset charge 0.05 fC over 16 x 0.54 fC, and the trim at 128 sees the 0.3 LSB jump
+    q16 = 16 * 0.54e-15 + 0.05e-15
+    q128 = 128.3 * 0.54e-15 + 0.05e-15
+    assert figures["charge_error_pct"] == pytest.approx(100 * abs((q16 / 16) / (q128 / 128) - 1), rel=0.02)
+    assert figures["curve_vs_direct_16_pct"] == pytest.approx(100 * (1 / 1.01 - 1), rel=1e-3)
+
+
+def test_dac_needs_every_code(tmp_path):
+    lines = (CASES / "dac_run" / "run.log").read_text().splitlines()
+    (tmp_path / "run.log").write_text("\n".join(line for line in lines if not line.startswith("dc_current200 ")))
+    assert post.main(["dac", str(tmp_path)]) == 1
