@@ -8,11 +8,19 @@ BENCH ?= frame
 all: rtl
 
 # LOGIC
-rtl: build/rtl/sequencer_cosim.vvp
+rtl: build/rtl/sequencer_cosim.vvp build/rtl/phases.sp build/rtl/phases_test.sp
 
 build/rtl/sequencer_cosim.vvp: rtl/sequencer.sv benches/lib/sequencer_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -s sequencer_cosim -o $@ $^
+
+build/rtl/phases.sp: rtl/sequencer.sv benches/lib/phases_tb.sv rimpix/phases.py
+	mkdir -p build/rtl
+	$(PYTHON) -m rimpix.phases $@
+
+build/rtl/phases_test.sp: rtl/sequencer.sv benches/lib/phases_tb.sv rimpix/phases.py
+	mkdir -p build/rtl
+	$(PYTHON) -m rimpix.phases --test $@
 
 # SIZING TABLES
 gmid:

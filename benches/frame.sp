@@ -3,6 +3,7 @@ rimpix frame sequence: 0, 1000, 1 and 0 photons, then an injection frame, read a
 .param frame=200n start=10n photon=0.1335f
 .param iph={photon/5n}
 .include benches/lib/fixture.sp
+.include benches/lib/sequencer.sp
 
 * PHOTONS AT THE FLIP
 iph2 0 det pulse(0 {1000*iph} {start+2*frame+70n} 0.5n 0.5n 4.5n 10u)
@@ -16,14 +17,14 @@ vstep vdda_step 0 0
 
 .option method=gear reltol=1e-4
 .control
-save out xsar.held xdut.csa_out xdut.xfcf.sum
+save out xsar.top xdut.csa_out xdut.xfcf.sum
 tran 0.1n 1210n
-meas tran s0 find v(xsar.held) at=205n
-meas tran s1 find v(xsar.held) at=405n
-meas tran s2 find v(xsar.held) at=605n
-meas tran s3 find v(xsar.held) at=805n
-meas tran s4 find v(xsar.held) at=1005n
-meas tran s5 find v(xsar.held) at=1205n
+meas tran s0 find v(xsar.top) at=205n
+meas tran s1 find v(xsar.top) at=405n
+meas tran s2 find v(xsar.top) at=605n
+meas tran s3 find v(xsar.top) at=805n
+meas tran s4 find v(xsar.top) at=1005n
+meas tran s5 find v(xsar.top) at=1205n
 let photon_mv = (s3 - s4) * 1e3
 let swing_mv = (s2 - s1) * 1e3
 let inj_mv = (s5 - s4) * 1e3
@@ -35,7 +36,7 @@ echo inj_mv = $&inj_mv
 echo zero_v = $&zero_v
 set wr_singlescale
 set wr_vecnames
-linearize out xsar.held xdut.csa_out
-wrdata frame.dat v(out) v(xsar.held) v(xdut.csa_out)
+linearize out xsar.top xdut.csa_out
+wrdata frame.dat v(out) v(xsar.top) v(xdut.csa_out)
 .endc
 .end

@@ -1,15 +1,12 @@
-rimpix power: both supplies over two frames with injection at code 128
+rimpix power: both supplies over two frames, injecting at code 128 in every frame
 .param code=128
 .param frame=200n start=10n photon=0.1335f
 .param iph={photon/5n}
 .include benches/lib/fixture.sp
+.include build/rtl/phases_test.sp
 
 * PHOTONS AT THE FLIP
 iph2 0 det pulse(0 {100*iph} {start+2*frame+70n} 0.5n 0.5n 4.5n 10u)
-
-* TEST PIN
-vtest test_source 0 pwl(0 0 {start+frame-30n} 0 {start+frame-29.8n} {vdd})
-xr_test test_source test 0 rppd w=1u l=1.8u
 
 vstep vdda_step 0 0
 

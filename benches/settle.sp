@@ -5,22 +5,22 @@ rimpix settle: full-swing steps on the SAR-DAC load in store, both orders
 .param frame=200n start=10n photon=0.1335f
 .param iph={photon/5n}
 .include benches/lib/fixture.sp
+.include build/rtl/phases.sp
 
 * PHOTONS AT THE FLIP
 iph2 0 det pulse(0 {1000*iph} {start+2*frame+70n} 0.5n 0.5n 4.5n 10u)
 iph3 0 det pulse(0 {1000*iph} {start+3*frame+70n} 0.5n 0.5n 4.5n 10u)
 
-vtest test 0 0
 vstep vdda_step 0 0
 
 .option method=gear reltol=1e-4
 .control
-save xsar.held out
+save xsar.top out
 tran 0.1n 1210n
-meas tran rise_sampled find v(xsar.held) at=605n
-meas tran rise_final find v(xsar.held) at=805n
-meas tran fall_sampled find v(xsar.held) at=1005n
-meas tran fall_final find v(xsar.held) at=1205n
+meas tran rise_sampled find v(xsar.top) at=605n
+meas tran rise_final find v(xsar.top) at=805n
+meas tran fall_sampled find v(xsar.top) at=1005n
+meas tran fall_final find v(xsar.top) at=1205n
 echo sampled0 = $&rise_sampled
 echo final0 = $&rise_final
 echo sampled1 = $&fall_sampled

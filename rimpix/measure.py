@@ -95,6 +95,20 @@ def enc_electrons(freq, current_density, charge_gain, window=50e-9):
     return weighted_charge_rms(freq, current_density, window) / (charge_gain * ELECTRON * window)
 
 
+def corner_frequency(freq, gain):
+    """First frequency where |gain| has fallen 3 dB below its low-frequency value."""
+    freq, gain = _pair(freq, np.abs(gain), "frequency", "gain", 3)
+    below = np.nonzero(gain < gain[0] / math.sqrt(2.0))[0]
+    if below.size == 0:
+        raise MeasureError("the gain never falls 3 dB")
+    index = below[0]
+    if index == 0:
+        raise MeasureError("the gain is already 3 dB down at the first frequency")
+    level = gain[0] / math.sqrt(2.0)
+    fraction = (gain[index - 1] - level) / (gain[index - 1] - gain[index])
+    return float(freq[index - 1] + fraction * (freq[index] - freq[index - 1]))
+
+
 def ktc_electrons(capacitance, temperature_c, volts_per_electron):
     """A sampled kT/C voltage at the output, as electrons at the input."""
     if not capacitance > 0 or not volts_per_electron > 0:

@@ -178,24 +178,52 @@ def dac(values, folder):
 
 
 def noise(values, folder):
+    """ENC estimate: the front end's summing-node current noise and the noise at the FCF amplifier's inputs
+    (its own and the vfcf line's), weighted by the flip, plus the sampled kT/C terms of the pre-charge and the
+    SAR-DAC switch."""
     _, front = read_columns(Path(folder) / "front_noise.dat", 2)
-    _, ota = read_columns(Path(folder) / "ota_noise.dat", 2)
-    charge_gain, r_in, c_sum, c_fcf, temp, mv_per_photon, store_rms = need(
-        values, "charge_gain", "r_in", "c_sum", "c_fcf", "temp_c", "mv_per_photon", "store_rms_v")
+    _, ota = read_columns(Path(folder) / "ota_noise.dat", 3)
+    _, line = read_columns(Path(folder) / "vfcf_noise.dat", 2)
+    charge_gain, r_in, c_fcf, c_par = need(values, "charge_gain", "r_in", "c_fcf", "c_par")
+    temperature = environment_float("SIGNOFF_TEMP")
     freq = front[:, 0]
-    if not np.allclose(ota[:, 0], freq, rtol=1e-6):
-        raise MeasureError("the two noise runs use different frequencies")
-    # OTA voltage noise at the summing node, as a current through R_in and the node's capacitance
-    ota_current = ota[:, 1] * np.abs(1.0 / r_in + 2j * np.pi * freq * c_sum)
-    volts_per_electron = 1e-3 * mv_per_photon / measure.PHOTON_ELECTRONS
+    for table in (ota, line):
+        if table.shape[0] != freq.size or not np.allclose(table[:, 0], freq, rtol=1e-6):
+            raise MeasureError("the noise runs use different frequencies")
+    if not (r_in > 0 and c_fcf > 0 and c_par >= 0):
+        raise MeasureError("R_in and the capacitances must be positive")
+    input_referred, at_output = ota[:, 1], ota[:, 2]
+    # the vfcf line sits at the amplifier's positive input, so its noise adds to the amplifier's own
+    positive_input = np.sqrt(input_referred**2 + line[:, 1] ** 2)
+    feedback = c_fcf / (c_fcf + c_par)
+    bandwidth = measure.corner_frequency(freq, at_output / input_referred) * feedback
+    closed_loop = 1.0 / np.abs(1.0 + 1j * freq / bandwidth)
+    # the amplifier's voltage noise at the summing node, as the current that the integrator sees
+    ota_current = positive_input * np.abs(1.0 / r_in + 2j * np.pi * freq * (c_fcf + c_par)) * closed_loop
+    # in store the amplifier holds the output through the capacitor, with noise gain 1/feedback
+    store_density = positive_input / feedback * closed_loop
+    store_rms = math.sqrt(np.trapezoid(store_density**2, freq))
+    volts_per_electron = charge_gain * measure.ELECTRON * 50e-9 / c_fcf
     terms = {
         "enc_front_e": measure.enc_electrons(freq, front[:, 1], charge_gain),
-        "enc_ota_e": measure.enc_electrons(freq, ota_current, charge_gain),
-        "enc_precharge_ktc_e": measure.ktc_electrons(c_fcf, temp, volts_per_electron),
+        "enc_amplifier_e": measure.enc_electrons(freq, ota_current, charge_gain),
         "enc_store_e": store_rms / volts_per_electron,
+        "enc_precharge_ktc_e": measure.ktc_electrons(c_fcf, temperature, volts_per_electron),
+        "enc_sar_ktc_e": measure.ktc_electrons(2.5e-12, temperature, volts_per_electron),
     }
     terms["enc_e"] = measure.quadrature(*terms.values())
+    terms["mv_per_photon_small_signal"] = 1e3 * volts_per_electron * measure.PHOTON_ELECTRONS
     return terms
+
+
+def environment_float(name):
+    text = os.environ.get(name)
+    if text is None:
+        raise MeasureError(f"{name} is not set")
+    try:
+        return float(text)
+    except ValueError:
+        raise MeasureError(f"{name} is not a number: {text!r}") from None
 
 
 FIGURES = {

@@ -233,3 +233,14 @@ def test_charge_from_current_interpolates_and_refuses_outside():
     assert charges == pytest.approx([2e-14, 4e-14])
     with pytest.raises(MeasureError):
         measure.charge_from_current([4e-6], [0.5e-6, 3e-6], [1e-14, 6e-14])
+
+
+def test_corner_frequency_of_one_pole():
+    freq = np.logspace(3, 10, 7001)
+    gain = 1.0 / np.abs(1 + 1j * freq / 5e7)
+    assert measure.corner_frequency(freq, gain) == pytest.approx(5e7, rel=0.01)
+
+
+def test_corner_frequency_refuses_flat_gain():
+    with pytest.raises(MeasureError):
+        measure.corner_frequency([1.0, 2.0, 3.0], [1.0, 1.0, 1.0])

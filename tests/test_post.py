@@ -1,3 +1,4 @@
+import math
 import shutil
 from pathlib import Path
 
@@ -133,3 +134,27 @@ def test_dac_needs_every_code(tmp_path):
     lines = (CASES / "dac_run" / "run.log").read_text().splitlines()
     (tmp_path / "run.log").write_text("\n".join(line for line in lines if not line.startswith("dc_current200 ")))
     assert post.main(["dac", str(tmp_path)]) == 1
+
+
+def test_noise_run_known_terms(monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    assert post.main(["noise", str(CASES / "noise_run")]) == 0
+    figures = {name: float(value) for name, value in
+               (line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())}
+    # R_in of 15 kOhm behind 100 fF of feedback, 50 ns windows: C_f sqrt(4kTR/T) / e
+    expected = 100e-15 * math.sqrt(4 * 1.380649e-23 * 300.15 * 15e3 / 50e-9) / 1.602176634e-19
+    assert figures["enc_front_e"] == pytest.approx(expected, rel=0.02)
+    # the gain is charge_gain e T / C_fcf per electron
+    volts_per_electron = 1 / (100e-15 * 15e3) * 1.602176634e-19 * 50e-9 / 2.8e-12
+    assert figures["mv_per_photon_small_signal"] == pytest.approx(1e3 * volts_per_electron * 833, rel=1e-5)
+    assert figures["enc_precharge_ktc_e"] == pytest.approx(
+        math.sqrt(1.380649e-23 * 300.15 / 2.8e-12) / volts_per_electron, rel=1e-5)
+    # a white amplifier noise of 10 nV over 100 MHz, held with unit noise gain: 10 nV sqrt(pi/2 1e8)
+    assert figures["enc_store_e"] == pytest.approx(10e-9 * math.sqrt(math.pi / 2 * 1e8) / volts_per_electron, rel=0.03)
+    parts = [figures[name] for name in figures if name.startswith("enc_") and name != "enc_e"]
+    assert figures["enc_e"] == pytest.approx(math.sqrt(sum(p * p for p in parts)), rel=1e-5)
+
+
+def test_noise_needs_temperature(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    assert post.main(["noise", str(CASES / "noise_run")]) == 1

@@ -1,4 +1,8 @@
 * CHANNEL UNDER TEST
+.include spice/csa_core.sp
+.include spice/fcf.sp
+.include spice/channel.sp
+.include benches/lib/sar_load.sp
 * Frame n starts at 10 ns + n * 200 ns. The deck sets the detector current, the test pin (node test) and
 * .param code, and may set gain_code.
 .param gain_code=15
@@ -34,15 +38,9 @@ xsar out sample 0 sar_load
 vclk clk_source 0 pulse(0 {vdd} 0 0.2n 0.2n 4.8n 10n)
 xr_clk clk_source clk 0 rppd w=1u l=2u
 
-* SEQUENCER
-vreset reset_n 0 pwl(0 0 5n 0 5.2n {vdd})
-.model sequencer_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer_cosim.vvp"]
-.model logic_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p)
-.model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=200p t_fall=200p)
-alogic_in [clk reset_n test] [clk_d reset_d test_d] logic_in
-asequencer [clk_d reset_d test_d] [q7 q6 q5 q4 q3 q2 q1 q0] sequencer_model
-alogic_out [q7 q6 q5 q4 q3 q2 q1 q0] [rst_q fsh_q fpre_q s0_q pha_q phb_q inj_q sar_q] logic_out
-* the sequencer's output stages, about 500 Ohm each
+* SEQUENCER OUTPUT STAGES
+* The deck drives NAME_q from the co-simulated sequencer (benches/lib/sequencer.sp) or from the phase
+* sources that build/rtl/phases.sp holds. Each output stage is about 500 Ohm.
 xr_rst rst_q rst 0 rppd w=1u l=1.8u
 xr_fsh fsh_q fsh 0 rppd w=1u l=1.8u
 xr_fpre fpre_q fpre 0 rppd w=1u l=1.8u

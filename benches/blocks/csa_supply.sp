@@ -1,0 +1,67 @@
+csa core output shift for a 50 mV vdda step
+.include spice/csa_core.sp
+.option method=gear reltol=1e-4
+.param nph=0 qph=0.1335f vcsa=0.62 dstep=0
+
+* SUPPLIES AND LEVELS
+vdda vdda 0 pwl(0 {vdd} 100n {vdd} 101n {vdd+dstep})
+vfixture vfix 0 {vdd}
+vddh vddh 0 {vddh}
+vref vcsa_src 0 {vcsa}
+xrcsa vcsa_src vcsa 0 rppd w=1u l=4u
+xrdump vcsa_src vdump 0 rppd w=1u l=4u
+vfcf vfcf 0 0.5
+
+* BIAS STAND-IN
+* The bias stand-in runs from its own source, as the periphery's bias rejects
+* vdda. The injection diode shares vdda with the core, as in the periphery.
+* rppd into a PMOS diode, mirrored 1:1 into ib, about 10 uA at typical
+xrbias bias_diode 0 0 rppd w=0.5u l=146u
+xmbias_diode bias_diode bias_diode vfix vfix sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmbias_out ib bias_diode vfix vfix sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* INJECTION DIODE STAND-IN
+xminj1 vinj vinj vdda vdda sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xminj2 vinj vinj vdda vdda sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xminj3 vinj vinj vdda vdda sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xminj4 vinj vinj vdda vdda sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xrinj vinj 0 0 rppd w=0.5u l=200u
+
+* SWITCH DRIVES
+* rst high 0 to 20 ns, hold opens 2 ns earlier, injection steered to vdump
+vrst rst_src 0 pulse(0 {vddh} -1n 1n 1n 20n 200n)
+vhold hold_src 0 pulse(0 {vddh} -1n 1n 1n 18n 200n)
+vinjb injb_src 0 {vddh}
+vinj inj_src 0 0
+xrrst rst_src rst 0 rppd w=1u l=2u
+xrhold hold_src hold 0 rppd w=1u l=2u
+xrinjb injb_src injb 0 rppd w=1u l=2u
+xrinjs inj_src inj 0 rppd w=1u l=2u
+
+* SENSOR AND PHOTONS
+xcdet det 0 cap_cmim w=8.165u l=8.165u
+iph 0 det pulse(0 {nph*qph/5n} 70n 0.5n 0.5n 4.5n 1)
+
+* DUT AND R_IN LOAD
+xcore det vcsa out rst hold vinj inj injb vdump ib vdda 0 csa_core
+xrin out vfcf 0 rppd w=1u l=57u
+
+.control
+set num_threads=1
+save v(out)
+tran 0.05n 200n 0 0.1n
+meas tran base_mid find v(out) at=130n
+meas tran base_end find v(out) at=195n
+set base_mid_value = $&base_mid
+set base_end_value = $&base_end
+alterparam dstep = 0.05
+reset
+tran 0.05n 200n 0 0.1n
+meas tran step_mid find v(out) at=130n
+meas tran step_end find v(out) at=195n
+let shift_mid_mv = 1000*(step_mid - $base_mid_value)
+let shift_end_mv = 1000*(step_end - $base_end_value)
+echo "shift_30ns_mv = $&shift_mid_mv"
+echo "shift_95ns_mv = $&shift_end_mv"
+.endc
+.end

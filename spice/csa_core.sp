@@ -1,0 +1,13 @@
+.subckt csa_core det vcsa out rst hold vinj inj injb vdump ib vdda vssa
+
+xamp det ref out ib vdda vssa csa_amp
+xfeedback det out rst vssa csa_feedback
+xinject vinj inj injb det vdump vdda vssa inj_cell
+
+* REFERENCE HOLD
+* The hold capacitor is close to the total capacitance at det, so a common move
+* of the folding nodes couples the same error into both inputs.
+xmhold vcsa hold ref vssa sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xchold ref vssa cap_cmim w=15u l=15u  ; 338 fF
+xw1 ref vssa cparasitic c=3f
+.ends csa_core

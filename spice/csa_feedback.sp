@@ -1,0 +1,19 @@
+.subckt csa_feedback in out rst vssa
+
+* COMPRESSION DEVICE
+* Off at rest because gate and channel both sit at vcsa. It turns on once out
+* has fallen by about its body-affected threshold and adds up to 1.0 pF, so
+* 1000 photons leave out near 0.22 V at slow_cold with vcsa at 0.595 V.
+xmfb out in out vssa sg13_lv_nmos w=10u l=10u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+
+* LINEAR PART
+xcf in out cap_cmim w=7.5u l=7.5u  ; 84 fF, 100 fF with overlap and wiring
+
+* RESET
+xmrst in rst out vssa sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* WIRING
+xw1 in vssa cparasitic c=5f
+xw2 out vssa cparasitic c=8f
+xw3 in out cparasitic c=2f
+.ends csa_feedback
