@@ -1,46 +1,49 @@
 rimpix injection DAC: DC current at every code and charge through the pixel path
-* The pixel path is built from its leaf cells so that an ammeter can sit between the steering switch and
-* the CSA input. The CSA holds its input as a virtual ground, in reset for the DC sweep and integrating for
-* the charge transients.
+* The steering switch delivers into a 0 V ammeter held at the CSA's rest level, which stands for the CSA's
+* virtual ground. The CSA itself is left out because every code of the sweep needs gmin stepping, and the
+* CSA in the netlist makes each operating point four times slower. Its input moves by well under 1 mV for
+* the largest strobe, so the steered current and charge are the same.
 
 * SUPPLIES
 vdda vdda 0 {vdd}
 vddh vddh 0 {vddh}
 
+* BIAS STAND-IN
+* The bias block is left out to keep the sweep's operating points quick. Its current only scales the DAC,
+* which the trim removes. ib is a PMOS mirror from an rppd resistor, and vdump is held at the CSA level.
+xr_bias bias_diode 0 0 rppd w=0.5u l=110u
+xm_bias bias_diode bias_diode vdda vdda sg13_lv_pmos w=6u l=2u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xm_ib_dac ib_dac bias_diode vdda vdda sg13_lv_pmos w=6u l=2u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+vdump vdump 0 0.62
+
 * PERIPHERY
-xbias vcsa vfcf vpre vdump ib_csa ib_fcf ib_tune ib_dac vdda 0 bias
 xdac code7 code6 code5 code4 code3 code2 code1 code0 vinj ib_dac vdda 0 inj_dac
 xw_vinj vinj 0 cparasitic c=20f
-xload_fcf ib_fcf ib_fcf 0 0 sg13_lv_nmos w=6.4u l=1u ng=1 ad=2.18p as=2.18p pd=13.48u ps=13.48u
-xload_tune ib_tune ib_tune 0 0 sg13_lv_nmos w=6.4u l=1u ng=1 ad=2.18p as=2.18p pd=13.48u ps=13.48u
 
 * PIXEL PATH
 xinject vinj inj_h injb_h injected vdump vdda 0 inj_cell
-vmeter injected det 0
-xamp det vcsa csa_out ib_csa vdda 0 csa_amp
-xfeedback det csa_out rst_h 0 csa_feedback
-xsensor det 0 cap_cmim w=8.165u l=8.165u
-xrin csa_out sum vtune_level s0_level 0 rin
-vvirtual sum 0 0.5
-vtune_level vtune_level 0 1.9
-vs0_level s0_level 0 {vddh}
+vmeter injected virtual 0
+vvirtual virtual 0 0.62
+xw_in virtual 0 cparasitic c=5f
 
-* DRIVERS
-xdrivers rst 0 0 0 0 0 inj 0 rst_h hold_h fsh_h fpre_h s0_h pha_h phb_h inj_h injb_h sample vdda vddh 0 drivers
-vrst_source rst_source 0 pwl(0 {vdd} 1 {vdd})
-xr_rst rst_source rst 0 rppd w=1u l=1.8u
-vinj_source inj_source 0 pwl(0 {vdd} 1 {vdd})
-xr_inj inj_source inj 0 rppd w=1u l=1.8u
+* SWITCH GATES
+* Edges of 0.2 ns on vddh through the drivers' output resistance, the pair made before break by 1 ns.
+vinj_source inj_source 0 pwl(0 {vddh} 1 {vddh})
+xr_inj inj_source inj_h 0 rppd w=1u l=1.8u
+vinjb_source injb_source 0 pwl(0 0 1 0)
+xr_injb injb_source injb_h 0 rppd w=1u l=1.8u
 
 * CODE
-vcode7 code7 0 0
-vcode6 code6 0 0
-vcode5 code5 0 0
-vcode4 code4 0 0
-vcode3 code3 0 0
-vcode2 code2 0 0
-vcode1 code1 0 0
-vcode0 code0 0 0
+* A DC sweep of one bench source runs through every code; each bit is a level of 0 or vdd decoded from it.
+vsweep sweep 0 0
+bcode7 code7 0 v = {vdd} * (floor((v(sweep) + 0.5) / 128) - 2 * floor((v(sweep) + 0.5) / 256))
+bcode6 code6 0 v = {vdd} * (floor((v(sweep) + 0.5) / 64) - 2 * floor((v(sweep) + 0.5) / 128))
+bcode5 code5 0 v = {vdd} * (floor((v(sweep) + 0.5) / 32) - 2 * floor((v(sweep) + 0.5) / 64))
+bcode4 code4 0 v = {vdd} * (floor((v(sweep) + 0.5) / 16) - 2 * floor((v(sweep) + 0.5) / 32))
+bcode3 code3 0 v = {vdd} * (floor((v(sweep) + 0.5) / 8) - 2 * floor((v(sweep) + 0.5) / 16))
+bcode2 code2 0 v = {vdd} * (floor((v(sweep) + 0.5) / 4) - 2 * floor((v(sweep) + 0.5) / 8))
+bcode1 code1 0 v = {vdd} * (floor((v(sweep) + 0.5) / 2) - 2 * floor((v(sweep) + 0.5) / 4))
+bcode0 code0 0 v = {vdd} * (floor((v(sweep) + 0.5) / 1) - 2 * floor((v(sweep) + 0.5) / 2))
 
 .control
 set wr_singlescale
@@ -48,42 +51,24 @@ set wr_vecnames
 op
 let high = v(vdda)
 set high = "$&high"
+let gate = v(vddh)
+set gate = "$&gate"
 
-* DC SWEEP OF EVERY CODE, CSA IN RESET
-set code = 0
-repeat 256
-  set bit = 0
-  repeat 8
-    let level = $high * (floor($code / 2^$bit) - 2 * floor($code / 2^($bit + 1)))
-    alter vcode$bit dc = $&level
-    let next = $bit + 1
-    set bit = "$&next"
-  end
-  op
-  let current = i(vmeter)
-  echo dc_current$code = $&current
-  let next = $code + 1
-  set code = "$&next"
-end
+* DC SWEEP OF EVERY CODE
+dc vsweep 0 255 1
+wrdata dac_sweep.dat i(vmeter)
 
-* CHARGE TRANSIENTS: reset to 20 ns, strobe from 40 to 60 ns
-alter @vrst_source[pwl] = [ 0 $high 20n $high 20.2n 0 ]
-alter @vinj_source[pwl] = [ 0 0 40n 0 40.2n $high 60n $high 60.2n 0 ]
+* CHARGE TRANSIENTS: strobe from 40 to 60 ns
+alter @vinj_source[pwl] = [ 0 0 40n 0 40.2n $gate 60n $gate 60.2n 0 ]
+alter @vinjb_source[pwl] = [ 0 $gate 41n $gate 41.2n 0 59n 0 59.2n $gate ]
 
 * CURVE
 set index = 0
-foreach code 15 24 40 64 96 127 160 200 240 255
-  set bit = 0
-  repeat 8
-    let level = $high * (floor($code / 2^$bit) - 2 * floor($code / 2^($bit + 1)))
-    alter vcode$bit dc = $&level
-    let next = $bit + 1
-    set bit = "$&next"
-  end
-  tran 0.05n 100n
-  meas tran charge integ i(vmeter) from=30n to=100n
-  meas tran steady avg i(vmeter) from=50n to=59n
-  echo curve_current$index = $&steady
+foreach code 15 32 64 100 127 180 230 255
+  alter vsweep dc = $code
+  tran 0.1n 90n
+  meas tran charge integ i(vmeter) from=30n to=90n
+  echo curve_code$index = $code
   echo curve_charge$index = $&charge
   let next = $index + 1
   set index = "$&next"
@@ -92,16 +77,9 @@ end
 * DIRECT CHECKS
 set index = 0
 foreach code 16 128
-  set bit = 0
-  repeat 8
-    let level = $high * (floor($code / 2^$bit) - 2 * floor($code / 2^($bit + 1)))
-    alter vcode$bit dc = $&level
-    let next = $bit + 1
-    set bit = "$&next"
-  end
-  tran 0.05n 100n
-  meas tran charge integ i(vmeter) from=30n to=100n
-  meas tran steady avg i(vmeter) from=50n to=59n
+  alter vsweep dc = $code
+  tran 0.1n 90n
+  meas tran charge integ i(vmeter) from=30n to=90n
   echo direct_charge_$code = $&charge
 end
 .endc

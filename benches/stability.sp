@@ -1,6 +1,6 @@
 rimpix stability: loop gain of every feedback loop by Tian's double injection
 * The probe of each loop is a 0 V source from the amplifier output (x) to what it drives, with a current
-* source into x. A 1 GOhm resistor across the CSA feedback and 150 kOhm across the FCF capacitor give the
+* source into x. A 1 GOhm resistor across the CSA feedback and 50 kOhm across the FCF capacitor give the
 * integrators a DC operating point; both act far below the crossover. A DC current into the input moves
 * each loop to the end of its range.
 .param iforce=0 ishift=0
@@ -42,7 +42,7 @@ xw_p1 fcf_p1 0 cparasitic c=20f
 xw_p2 fcf_p2 0 cparasitic c=50f
 xw_out fcf_out 0 cparasitic c=20f
 xsar fcf_out vddh 0 sar_load
-rdc_fcf fcf_out fcf_sum 150k
+rdc_fcf fcf_out fcf_sum 50k
 idc_fcf 0 fcf_sum dc {ishift}
 
 .control
@@ -93,7 +93,7 @@ alter @iprobe_csa[acmag] = 0
 
 * FCF LOW
 alterparam iforce = 0
-alterparam ishift = 2u
+alterparam ishift = 3.8u
 reset
 op
 let level = v(fcf_out)
@@ -114,7 +114,7 @@ alter @iprobe_fcf[acmag] = 0
 
 * FCF MID
 alterparam iforce = 0
-alterparam ishift = 0
+alterparam ishift = -2.2u
 reset
 op
 let level = v(fcf_out)
@@ -135,7 +135,7 @@ alter @iprobe_fcf[acmag] = 0
 
 * FCF HIGH
 alterparam iforce = 0
-alterparam ishift = -2.6u
+alterparam ishift = -9.2u
 reset
 op
 let level = v(fcf_out)

@@ -15,8 +15,11 @@ CSA
   control PMOS now run in weak inversion, with the replicas set for 8 uA per control device.
 - **Supply step of 3 mV at the output.** The held reference and the input moved through the pair's 22 fF
   drain overlap, because the NMOS mirror feeding the PMOS gate line had a low output resistance, the cascode
-  gate source was not cascoded, and the cascodes ran near triode at fast_hot. Both are cascoded now, the
-  cascode gate is higher, and the hold capacitor is close to the total capacitance at the input.
+  gate source was not cascoded, and the cascodes ran near triode at fast_hot. Both are cascoded now and the
+  cascode gate is higher. This read 0.08 mV with a bench bias of 8.6 uA, but at the bias block's real current
+  the block bench gives 1.3 to 2.1 mV 30 ns after the step, so the CSA's part of the supply step is still
+  open. The folding nodes move 9 to 16 mV per 50 mV step through the PMOS cascode wells, the folding sources'
+  output conductance and the recovery of the PMOS gate line.
 - **Quasi-floating-gate output stage dropped.** Its PMOS gate drifted 0.15 V and the loop latched, because
   the gate leakage of the output device flows through the pseudo-resistor. The floating-pair class-AB stage
   was kept.
@@ -38,6 +41,39 @@ FCF and drivers
 - **Mirror pole near 95 MHz limited the OTA's phase margin.** The PMOS mirror loads were shortened to
   L = 0.25 um.
 
+- **Folding sources in triode at the real bias current.** The PMOS cascode gate was I R, so it rose with
+  ib_csa and left the folding sources 0.14 V where they need 0.18 V. At fast_hot e_n reached 22 nV/rtHz. The
+  sources are degenerated with rppd, the cascode gates re-levelled and the cascodes widened.
+- **Folding current drifted 5 to 25 uA over corners.** A bias mirror ran at 0.17 V drain-source against
+  0.31 V on its diode, so the folding-to-tail ratio moved. Its cascode gate now copies the diode level and the
+  mirrors are 2 um long.
+- **Bias noise reached the output at 10 MHz.** A common change of the folding currents passed through the
+  class-AB control pair. A 3 pF capacitor between the two output gates took that part from 3.8 to
+  1.8 nV/rtHz.
+- **Phase margin at C_f,max fell to 40 deg at fast_hot** once the output devices were narrowed. The Miller
+  zero resistor was raised to about 2 kOhm together with the gate-tie capacitor.
+- **The CSA figures of the first cut were taken at the wrong bias.** Its block bench fed 8.6 uA where the
+  bias block gives 9.8 uA at typical (6.6 and 14.6 uA at the extremes). The block bench's stand-in now follows
+  the corner.
+
+Periphery
+---------
+
+- **References 12 % low in the larger bench.** The HBT self-heating node received NaN from the model. Self
+  heating is off on both HBTs; it is below 0.1 K at 1 uA.
+- **vdump 30 mV below vcsa.** The buffer's output sat far from its mirror diode's level. Longer devices and
+  a narrow sink whose gate sits near the diode level brought it to 0.5 mV.
+- **DAC unit current 35 % low.** The reference had wide fingers and the units narrow ones, so the narrow-width
+  effect did not cancel. The reference is made of fingers of the unit width.
+- **DAC DNL up to 1.24 LSB under mismatch at slow_cold.** The units (8 um2 at gm/ID 17) were too small for
+  matching. They are now 40 um2 at gm/ID near 10.
+- **Tune error of 6 mV at the replica node, so R_in 10 % high.** The first stage's output sat at another
+  level than its load diode. A second stage copying the diode at the same current removed the offset.
+- **Tune loop ringing, phase margin near 25 deg.** The integrating capacitor went from 0.5 to 1.2 pF, and the
+  line filter was moved behind a 204 kOhm resistor so that it no longer loads the output stage.
+- **Start-up of 21 us.** Filter and reservoir capacitors were charged by uA currents. Smaller capacitors
+  brought it to about 5 us.
+
 Channel and benches
 -------------------
 
@@ -55,3 +91,9 @@ Channel and benches
   the injection DAC were 60 % of the transistors. Only the frame bench runs the co-simulated sequencer; the
   other channel benches take its phases as sources written from an Icarus run of the same RTL
   (``rimpix.phases``).
+- **The injection DAC's DC sweep needed gmin stepping at every code.** No bit order or iteration limit
+  helped, and with the CSA in the netlist each of the 256 operating points took 0.5 s. The DAC bench
+  delivers into a 0 V ammeter held at the CSA's rest level, which stands for the CSA's virtual ground, and
+  sweeps every code in one DC analysis from a decoded bench source (1.6 min a sample).
+- **The tune loop is 60 % of a channel transient.** Its switched capacitor at 100 MHz forces time points and
+  rejected steps every clock edge (2 min 13 s for one frame with it, 54 s with vtune held).

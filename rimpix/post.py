@@ -160,10 +160,17 @@ def stability(values, folder):
 
 
 def dac(values, folder):
-    currents = series(values, "dc_current", 256)
-    codes = np.arange(256)
-    curve_currents = series(values, "curve_current")
-    curve_charges = series(values, "curve_charge", curve_currents.size)
+    _, sweep = read_columns(Path(folder) / "dac_sweep.dat", 2)
+    codes = np.rint(sweep[:, 0]).astype(int)
+    if list(codes) != list(range(256)) or np.max(np.abs(sweep[:, 0] - codes)) > 1e-6:
+        raise MeasureError("the DC sweep must hold codes 0 to 255 in order")
+    currents = sweep[:, 1]
+    # the curve maps the DC current of a code to the charge that its strobe delivers
+    curve_codes = series(values, "curve_code").astype(int)
+    if np.any(curve_codes < 0) or np.any(curve_codes > 255):
+        raise MeasureError("a curve code lies outside 0 to 255")
+    curve_currents = currents[curve_codes]
+    curve_charges = series(values, "curve_charge", curve_codes.size)
     order = np.argsort(curve_currents)
     charges = measure.charge_from_current(currents[16:], curve_currents[order], curve_charges[order])
     figures = {

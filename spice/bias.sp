@@ -79,7 +79,7 @@ xmnkill2 kick2 nodea vssa vssa sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=
 xmnstart2 pref kick2 vssa vssa sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * STRING
-xrs1 vpretap vcsatap vssa rppd w=0.5u l=135u
+xrs1 vpretap vcsatap vssa rppd w=0.5u l=144u ; 12 mV above 0.80 V, the reservoir droop at the pre-charge
 xrs2 vcsatap vfcftap vssa rppd w=0.5u l=91u
 xrs3 vfcftap vssa vssa rppd w=0.5u l=378u
 

@@ -56,10 +56,20 @@ xn4 z r vss vss sg13_hv_nmos w=3u l=0.45u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.6
 xp4 z r vddh vddh sg13_hv_pmos w=6u l=0.45u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 .ends drivers_shift
 
+* EARLY PLATE SHORT
+* The plate short also runs from the end of the SAR-DAC sample to the pre-charge.
+* The amplifier then has 45 ns, not 10, to forget the last signal before the
+* pre-charge, which otherwise carries part of it into the next frame's zero.
+xarm1 fpre armb arm vdda vssa drivers_nor
+xarm2 sar arm armb vdda vssa drivers_nor
+xclr armb sar clear vdda vssa drivers_nor
+xany1 fsh clear fshanyb vdda vssa drivers_nor
+xany2 fshanyb fshany vdda vssa drivers_inv
+
 * NON-OVERLAP
 * Every H-bridge, reset, S0 and SAR gate turns on one delay late and off at once,
 * so the windows of S0 keep equal length.
-xfsh fsh fsh_l fsh_lb vdda vssa drivers_late_rise
+xfsh fshany fsh_l fsh_lb vdda vssa drivers_late_rise
 xfpre fpre fpre_l fpre_lb vdda vssa drivers_late_rise
 xs0 s0 s0_l s0_lb vdda vssa drivers_late_rise
 xpha pha pha_l pha_lb vdda vssa drivers_late_rise

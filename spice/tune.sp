@@ -68,9 +68,10 @@ xrpu7 pu6 pu7 vssa rppd w=0.5u l=100u
 xrpu8 pu7 vt vssa rppd w=0.5u l=100u
 
 * INTEGRATING CAPACITOR
-* Miller around the output stage, with a series resistor against the right-half-plane zero
-xrzero vt zero vssa rppd w=0.5u l=40u
-xcint zero y cap_cmim w=28u l=28u
+* Miller around the output stage. The series resistor puts a zero near 4 MHz, below the
+* loop crossover, which keeps the faster integrator from ringing.
+xrzero vt zero vssa rppd w=0.5u l=120u
+xcint zero y cap_cmim w=20u l=20u
 
 * LINE FILTER
 * The pixels see vt through a 20 ns filter outside the loop, which strips the clock ripple.
@@ -87,6 +88,36 @@ xd1a p1 d1b vdda vssa tune_inv
 xd1b d1b d1 vdda vssa tune_inv
 xd2a p2 d2b vdda vssa tune_inv
 xd2b d2b d2 vdda vssa tune_inv
+
+* CLOCK MONITOR
+* With the clock stopped (at the DC operating point) the switched capacitor carries no
+* current and the integrator would rail. The monitor then loads x with a resistor that
+* holds the replica within about 15 % of its lock, so the loop starts near its final
+* state. Either clock level held for over 10 ns counts as a stopped clock, so the load
+* lets go at the first edge. The monitor has its own clock buffers, because any load on
+* the phases moves the lock by about 2 %.
+xmi1 clk clkm vdda vssa tune_inv
+xmi2 clkm clkp vdda vssa tune_inv
+xrmon1 clkp mon1 vssa rppd w=0.5u l=400u
+xcmon1 mon1 vssa cap_cmim w=5.8u l=5.8u
+xmclr1 mon1 clkm vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xrmon2 clkm mon2 vssa rppd w=0.5u l=400u
+xcmon2 mon2 vssa cap_cmim w=5.8u l=5.8u
+xmclr2 mon2 clkp vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmon1p run1 mon1 vdda vdda sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; strong PMOS puts the threshold near vdda - 0.45
+xmon1n run1 mon1 vssa vssa sg13_lv_nmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmon2p run2 mon2 vdda vdda sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmon2n run2 mon2 vssa vssa sg13_lv_nmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xstop1p stopped run1 vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xstop2p stopped run2 vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xstop1n stopped run1 stopm vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xstop2n stopm run2 vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xrstart x start vssa rppd w=0.5u l=104u
+xmstart start stopped vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* The copies of vcsa and vfcf carry about 16 uA once the clock runs. A second path gives
+* them that current while it is stopped, so that they do not step when it starts.
+xrstart2 csab start2 vssa rppd w=1u l=28.8u
+xmstart2 start2 stopped fcfb vssa sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * LEVEL SHIFT
 xls1 p1 d1b p1h vddh vssa tune_shift

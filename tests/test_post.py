@@ -131,8 +131,9 @@ def test_dac_run_known_answer(capsys):
 
 
 def test_dac_needs_every_code(tmp_path):
-    lines = (CASES / "dac_run" / "run.log").read_text().splitlines()
-    (tmp_path / "run.log").write_text("\n".join(line for line in lines if not line.startswith("dc_current200 ")))
+    shutil.copy(CASES / "dac_run" / "run.log", tmp_path / "run.log")
+    lines = (CASES / "dac_run" / "dac_sweep.dat").read_text().splitlines()
+    (tmp_path / "dac_sweep.dat").write_text("\n".join(lines[:201] + lines[202:]) + "\n")
     assert post.main(["dac", str(tmp_path)]) == 1
 
 

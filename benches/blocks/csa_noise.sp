@@ -7,7 +7,9 @@ vfcf vfcf 0 0.5
 vref ref 0 dc 0.62 ac 1
 
 * BIAS STAND-IN
-xrbias bias_diode 0 0 rppd w=0.5u l=146u
+* ib is 6.6, 9.8 and 14.6 uA at slow_cold, typical and fast_hot, as from the
+* constant-gm core.
+xrbias bias_diode 0 0 rppd w=0.5u l={vdd < 1.1 ? 133u : (vdd > 1.3 ? 112u : 124u)}
 xmbias_diode bias_diode bias_diode vdda vdda sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmbias_out ib bias_diode vdda vdda sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
@@ -21,10 +23,12 @@ xrin out vfcf 0 rppd w=1u l=57u
 set num_threads=1
 noise v(out) vref dec 20 10k 100meg
 setplot noise1
-* dec 20 from 10 kHz puts 100 kHz, 1 MHz and 10 MHz on points 20, 40 and 60
+* dec 20 from 10 kHz puts 100 kHz, 1 MHz, 10 MHz and 31.6 MHz on points 20, 40, 60
+* and 70
 let en_100k = inoise_spectrum[20]
 let en_1m = inoise_spectrum[40]
 let en_10m = inoise_spectrum[60]
+let en_32m = inoise_spectrum[70]
 let grid_check = frequency[20]*frequency[60]/(frequency[40]*frequency[40])
 echo "grid_check = $&grid_check"
 let en_100k_nv = 1e9*en_100k
@@ -33,5 +37,7 @@ let en_10m_nv = 1e9*en_10m
 echo "en_100k_nv = $&en_100k_nv"
 echo "en_1m_nv = $&en_1m_nv"
 echo "en_10m_nv = $&en_10m_nv"
+let en_32m_nv = 1e9*en_32m
+echo "en_32m_nv = $&en_32m_nv"
 .endc
 .end

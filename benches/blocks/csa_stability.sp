@@ -12,7 +12,9 @@ vinj inj 0 0
 vinjb injb 0 {vddh}
 
 * BIAS STAND-IN
-xrbias bias_diode 0 0 rppd w=0.5u l=146u
+* ib is 6.6, 9.8 and 14.6 uA at slow_cold, typical and fast_hot, as from the
+* constant-gm core.
+xrbias bias_diode 0 0 rppd w=0.5u l={vdd < 1.1 ? 133u : (vdd > 1.3 ? 112u : 124u)}
 xmbias_diode bias_diode bias_diode vdda vdda sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmbias_out ib bias_diode vdda vdda sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xminj vinj vinj vdda vdda sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u

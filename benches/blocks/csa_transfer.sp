@@ -15,8 +15,10 @@ vfcf vfcf 0 0.5
 * BIAS STAND-IN
 * The bias stand-in runs from its own source, as the periphery's bias rejects
 * vdda. The injection diode shares vdda with the core, as in the periphery.
-* rppd into a PMOS diode, mirrored 1:1 into ib, about 10 uA at typical
-xrbias bias_diode 0 0 rppd w=0.5u l=146u
+* rppd into a PMOS diode, mirrored 1:1 into ib. The length follows the corner
+* so that ib is 6.6, 9.8 and 14.6 uA at slow_cold, typical and fast_hot, the
+* spread of the constant-gm core.
+xrbias bias_diode 0 0 rppd w=0.5u l={vdd < 1.1 ? 133u : (vdd > 1.3 ? 112u : 124u)}
 xmbias_diode bias_diode bias_diode vfix vfix sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmbias_out ib bias_diode vfix vfix sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 

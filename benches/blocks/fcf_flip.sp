@@ -27,10 +27,13 @@ xpb ibp ibp vdda vdda sg13_lv_pmos w=6u l=1u ng=1 ad=2.04p as=2.04p pd=12.68u ps
 xpm ib ibp vdda vdda sg13_lv_pmos w=6u l=1u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 xrb ibp 0 0 rppd w=1u l={rbias_l}
 
-* REFERENCES FROM VDDH, ABOUT 3 KOHM, 40 PF ON VPRE AND 20 PF ON VFCF
+* REFERENCES FROM VDDH, 40 PF ON VPRE AND 20 PF ON VFCF
+* Separate dividers, because the pre-charge kick on vpre must not reach vfcf
+* (vpre is buffered and vfcf is its own filtered tap in the bias block).
 .param rsum_l = {vddh/100u/260*1u * (vddh < 2.4 ? 1/1.1 : (vddh > 2.6 ? 1/0.9 : 1))}
 xrt vddh vpre 0 rppd w=1u l={rsum_l*(vddh-0.8)/vddh}
-xrm vpre vfcf 0 rppd w=1u l={rsum_l*0.3/vddh}
+xrm vpre 0 0 rppd w=1u l={rsum_l*0.8/vddh}
+xrf vddh vfcf 0 rppd w=1u l={rsum_l*(vddh-0.5)/vddh}
 xrl vfcf 0 0 rppd w=1u l={rsum_l*0.5/vddh}
 xcpre vpre 0 cap_cmim w=163u l=163u
 xcfcf vfcf 0 cap_cmim w=115u l=115u

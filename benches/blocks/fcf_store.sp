@@ -28,10 +28,13 @@ xpb ibp ibp vdda vdda sg13_lv_pmos w=6u l=1u ng=1 ad=2.04p as=2.04p pd=12.68u ps
 xpm ib ibp vdda vdda sg13_lv_pmos w=6u l=1u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 xrb ibp 0 0 rppd w=1u l={rbias_l}
 
-* REFERENCES FROM VDDH, ABOUT 3 KOHM, 40 PF ON VPRE AND 20 PF ON VFCF
+* REFERENCES FROM VDDH, 40 PF ON VPRE AND 20 PF ON VFCF
+* Separate dividers, because the pre-charge kick on vpre must not reach vfcf
+* (vpre is buffered and vfcf is its own filtered tap in the bias block).
 .param rsum_l = {vddh/100u/260*1u * (vddh < 2.4 ? 1/1.1 : (vddh > 2.6 ? 1/0.9 : 1))}
 xrt vddh vpre 0 rppd w=1u l={rsum_l*(vddh-0.8)/vddh}
-xrm vpre vfcf 0 rppd w=1u l={rsum_l*0.3/vddh}
+xrm vpre 0 0 rppd w=1u l={rsum_l*0.8/vddh}
+xrf vddh vfcf 0 rppd w=1u l={rsum_l*(vddh-0.5)/vddh}
 xrl vfcf 0 0 rppd w=1u l={rsum_l*0.5/vddh}
 xcpre vpre 0 cap_cmim w=163u l=163u
 xcfcf vfcf 0 cap_cmim w=115u l=115u
@@ -72,7 +75,7 @@ set num_threads=1
 save out xsar.top
 * The SAR-DAC stays on to 600 ns in frame 2, so its node at 555 ns is the final value.
 
-* rising step: SAR holds about 0.24 V, frame 2 ends near 0.88 V
+* rising step: SAR holds about 0.2 V, frame 2 ends near 0.82 V
 alterparam dv1 = 0
 alterparam dv2 = 0.55
 reset
@@ -82,7 +85,7 @@ meas tran afin find v(xsar.top) at=555n
 set up_170 = $&a170
 set up_fin = $&afin
 
-* falling step: SAR holds about 0.88 V, frame 2 ends near 0.24 V
+* falling step: SAR holds about 0.82 V, frame 2 ends near 0.2 V
 alterparam dv1 = 0.55
 alterparam dv2 = 0
 reset
@@ -92,28 +95,25 @@ meas tran bfin find v(xsar.top) at=555n
 set dn_170 = $&b170
 set dn_fin = $&bfin
 
-* same frames after a frame of the same signal, for the memory of the reset
-alterparam dv1 = 0.55
-alterparam dv2 = 0.55
+* zero frame after a full frame and after a zero frame, sampled at 170 ns and read at 195 ns
+alterparam tsar2 = 375n
 reset
-tran 0.1n 560n
-meas tran cfin find v(xsar.top) at=555n
-set up_ref = $&cfin
+tran 0.1n 400n
+meas tran zhigh find v(xsar.top) at=395n
+set zero_after_high = $&zhigh
 alterparam dv1 = 0
-alterparam dv2 = 0
 reset
-tran 0.1n 560n
-meas tran dfin find v(xsar.top) at=555n
+tran 0.1n 400n
+meas tran zlow find v(xsar.top) at=395n
 
 let err_up = 1e3*($up_170 - $up_fin)
 let err_dn = 1e3*($dn_170 - $dn_fin)
-let mem_up = 1e3*($up_fin - $up_ref)
-let mem_dn = 1e3*($dn_fin - dfin)
+let memory = 1e3*($zero_after_high - zlow)
 echo "store_final_high_v = $up_fin"
 echo "store_final_low_v = $dn_fin"
 echo "store_error_rising_mv = $&err_up"
 echo "store_error_falling_mv = $&err_dn"
-echo "memory_after_low_frame_mv = $&mem_up"
-echo "memory_after_high_frame_mv = $&mem_dn"
+echo "zero_after_zero_frame_v = $&zlow"
+echo "memory_after_full_frame_mv = $&memory"
 .endc
 .end

@@ -3,7 +3,7 @@ periph_tune: tune loop lock from its operating point, replica and pixel resistan
 
 vsupply vdda 0 {vdd}
 vtsupply vddt 0 {vdd}
-vhigh vddhs 0 pwl(0 {vddh} 3u {vddh} 3.001u {vddh+0.1})
+vhigh vddhs 0 pwl(0 {vddh} 600n {vddh} 601n {vddh+0.1})
 xrhigh vddhs vddh 0 rppd w=10u l=1u
 
 xbias vcsa vfcf vpre vdump ib_csa ib_fcf ib_tune ib_dac vdda 0 bias
@@ -26,15 +26,15 @@ xpix pa pbs vtune vddh 0 rin
 .control
 set num_threads=1
 save v(vtune) v(xdut.vt) v(xdut.x) v(xdut.fcfb) i(vma) i(vtsupply) i(vhigh)
-tran 0.1n 4u
+tran 0.1n 900n
 let rpix = 0.12/i(vma)
-meas tran rlock avg rpix from=2.6u to=3u
-meas tran vtune_locked avg v(vtune) from=2.6u to=3u
-meas tran xavg avg v(xdut.x) from=2.6u to=3u
-meas tran fcfbavg avg v(xdut.fcfb) from=2.6u to=3u
-meas tran tune_vdda_a avg i(vtsupply) from=2.6u to=3u
-meas tran tune_vddh_a avg i(vhigh) from=2.6u to=3u
-meas tran rstep avg rpix from=3.8u to=4u
+meas tran rlock avg rpix from=500n to=600n
+meas tran vtune_locked avg v(vtune) from=500n to=600n
+meas tran xavg avg v(xdut.x) from=500n to=600n
+meas tran fcfbavg avg v(xdut.fcfb) from=500n to=600n
+meas tran tune_vdda_a avg i(vtsupply) from=500n to=600n
+meas tran tune_vddh_a avg i(vhigh) from=500n to=600n
+meas tran rstep avg rpix from=800n to=900n
 let rk = rlock/1000
 echo "pixel_rin_kohm = $&rk"
 let xo = (xavg - fcfbavg)*1000
@@ -42,20 +42,34 @@ echo "x_minus_vfcf_mv = $&xo"
 let shift = (rstep - rlock)/rlock*100
 echo "rin_shift_per_100mv_vddh_pct = $&shift"
 
-* ONE-PERIOD AVERAGES OF THE PIXEL RESISTANCE
-let nw = 300
-let rw = vector(300)
+* ONE-PERIOD AVERAGES OF THE PIXEL RESISTANCE AND OF VTUNE
+let nw = 60
+let rw = vector(60)
+let vw = vector(60)
 let i = 0
 while i < nw
   let t1 = i*10n
   let t2 = t1 + 10n
   meas tran wavg avg rpix from=$&t1 to=$&t2
+  meas tran vwavg avg v(vtune) from=$&t1 to=$&t2
   let rw[i] = wavg
+  let vw[i] = vwavg
   let i = i + 1
 end
 let dev = rw - rlock
+let vdev = vw - vtune_locked
 
 * LOCK FROM THE OPERATING POINT
+* vtune within 0.2 % and the pixel resistance within 1 % of their values at 500 to 600 ns
+let i = nw - 1
+while i > 0
+  if abs(vdev[i]) > 0.002*vtune_locked
+    break
+  end
+  let i = i - 1
+end
+let lock = (i + 1)*10
+echo "vtune_lock_ns = $&lock"
 let i = nw - 1
 while i > 0
   if abs(dev[i]) > 0.01*rlock
@@ -65,6 +79,12 @@ while i > 0
 end
 let lock = (i + 1)*10
 echo "lock_from_op_ns = $&lock"
+let vstart = vw[0]
+let rstart = rw[0]/1000
+echo "vtune_at_op = $&vstart"
+echo "pixel_rin_at_op_kohm = $&rstart"
+let v200 = (vw[19] - vtune_locked)/vtune_locked*100
+echo "vtune_error_at_200ns_pct = $&v200"
 
 * PHASE MARGIN FROM THE RING-DOWN
 * Two successive half-cycle peaks give the damping of the dominant pole pair.
