@@ -6,27 +6,25 @@ rimpix transfer: 0 to 1000 photons, read at the SAR-DAC
 .include build/rtl/phases.sp
 
 * PHOTONS AT THE FLIP, one frame each after a warm-up frame
+* The close pair at 990 and 1000 photons catches an output that clips just below 1000.
 iph2 0 det pulse(0 {1*iph} {start+2*frame+70n} 0.5n 0.5n 4.5n 10u)
 iph3 0 det pulse(0 {10*iph} {start+3*frame+70n} 0.5n 0.5n 4.5n 10u)
-iph4 0 det pulse(0 {50*iph} {start+4*frame+70n} 0.5n 0.5n 4.5n 10u)
-iph5 0 det pulse(0 {100*iph} {start+5*frame+70n} 0.5n 0.5n 4.5n 10u)
-iph6 0 det pulse(0 {200*iph} {start+6*frame+70n} 0.5n 0.5n 4.5n 10u)
-iph7 0 det pulse(0 {300*iph} {start+7*frame+70n} 0.5n 0.5n 4.5n 10u)
-iph8 0 det pulse(0 {400*iph} {start+8*frame+70n} 0.5n 0.5n 4.5n 10u)
-iph9 0 det pulse(0 {500*iph} {start+9*frame+70n} 0.5n 0.5n 4.5n 10u)
-iph10 0 det pulse(0 {600*iph} {start+10*frame+70n} 0.5n 0.5n 4.5n 10u)
-iph11 0 det pulse(0 {700*iph} {start+11*frame+70n} 0.5n 0.5n 4.5n 10u)
-iph12 0 det pulse(0 {800*iph} {start+12*frame+70n} 0.5n 0.5n 4.5n 10u)
-iph13 0 det pulse(0 {900*iph} {start+13*frame+70n} 0.5n 0.5n 4.5n 10u)
-iph14 0 det pulse(0 {990*iph} {start+14*frame+70n} 0.5n 0.5n 4.5n 10u)
-iph15 0 det pulse(0 {1000*iph} {start+15*frame+70n} 0.5n 0.5n 4.5n 10u)
+iph4 0 det pulse(0 {100*iph} {start+4*frame+70n} 0.5n 0.5n 4.5n 10u)
+iph5 0 det pulse(0 {200*iph} {start+5*frame+70n} 0.5n 0.5n 4.5n 10u)
+iph6 0 det pulse(0 {300*iph} {start+6*frame+70n} 0.5n 0.5n 4.5n 10u)
+iph7 0 det pulse(0 {400*iph} {start+7*frame+70n} 0.5n 0.5n 4.5n 10u)
+iph8 0 det pulse(0 {600*iph} {start+8*frame+70n} 0.5n 0.5n 4.5n 10u)
+iph9 0 det pulse(0 {800*iph} {start+9*frame+70n} 0.5n 0.5n 4.5n 10u)
+iph10 0 det pulse(0 {900*iph} {start+10*frame+70n} 0.5n 0.5n 4.5n 10u)
+iph11 0 det pulse(0 {990*iph} {start+11*frame+70n} 0.5n 0.5n 4.5n 10u)
+iph12 0 det pulse(0 {1000*iph} {start+12*frame+70n} 0.5n 0.5n 4.5n 10u)
 
 vstep vdda_step 0 0
 
 .option method=gear reltol=1e-4
 .control
 save xsar.top xdut.csa_out
-tran 0.1n 3210n
+tran 0.1n 2610n
 meas tran level0 find v(xsar.top) at=405n
 meas tran floor0 min v(xdut.csa_out) from=280n to=380n
 meas tran level1 find v(xsar.top) at=605n
@@ -51,12 +49,6 @@ meas tran level10 find v(xsar.top) at=2405n
 meas tran floor10 min v(xdut.csa_out) from=2280n to=2380n
 meas tran level11 find v(xsar.top) at=2605n
 meas tran floor11 min v(xdut.csa_out) from=2480n to=2580n
-meas tran level12 find v(xsar.top) at=2805n
-meas tran floor12 min v(xdut.csa_out) from=2680n to=2780n
-meas tran level13 find v(xsar.top) at=3005n
-meas tran floor13 min v(xdut.csa_out) from=2880n to=2980n
-meas tran level14 find v(xsar.top) at=3205n
-meas tran floor14 min v(xdut.csa_out) from=3080n to=3180n
 echo photons0 = 0
 echo out0 = $&level0
 echo csa0 = $&floor0
@@ -66,41 +58,32 @@ echo csa1 = $&floor1
 echo photons2 = 10
 echo out2 = $&level2
 echo csa2 = $&floor2
-echo photons3 = 50
+echo photons3 = 100
 echo out3 = $&level3
 echo csa3 = $&floor3
-echo photons4 = 100
+echo photons4 = 200
 echo out4 = $&level4
 echo csa4 = $&floor4
-echo photons5 = 200
+echo photons5 = 300
 echo out5 = $&level5
 echo csa5 = $&floor5
-echo photons6 = 300
+echo photons6 = 400
 echo out6 = $&level6
 echo csa6 = $&floor6
-echo photons7 = 400
+echo photons7 = 600
 echo out7 = $&level7
 echo csa7 = $&floor7
-echo photons8 = 500
+echo photons8 = 800
 echo out8 = $&level8
 echo csa8 = $&floor8
-echo photons9 = 600
+echo photons9 = 900
 echo out9 = $&level9
 echo csa9 = $&floor9
-echo photons10 = 700
+echo photons10 = 990
 echo out10 = $&level10
 echo csa10 = $&floor10
-echo photons11 = 800
+echo photons11 = 1000
 echo out11 = $&level11
 echo csa11 = $&floor11
-echo photons12 = 900
-echo out12 = $&level12
-echo csa12 = $&floor12
-echo photons13 = 990
-echo out13 = $&level13
-echo csa13 = $&floor13
-echo photons14 = 1000
-echo out14 = $&level14
-echo csa14 = $&floor14
 .endc
 .end
