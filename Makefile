@@ -3,9 +3,13 @@ CONFIG := signoff/rimpix.toml
 CORNER ?= typical
 BENCH ?= frame
 
-.PHONY: all rtl gmid bench frame plot test signoff ci clean
+.PHONY: all deps rtl gmid bench frame test signoff ci clean
 
 all: rtl
+
+# PYTHON PACKAGES
+deps:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
 # LOGIC
 rtl: build/rtl/sequencer_cosim.vvp build/rtl/phases.sp build/rtl/phases_test.sp
@@ -33,11 +37,11 @@ bench: rtl
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # MAIN JOB: a frame sequence at typical and its plot
-frame: rtl
+frame: deps rtl
 	signoff sim $(CONFIG) frame --corner typical
 	$(PYTHON) -m rimpix.plot frame build/signoff/rimpix.sim.frame/spec/frame/typical doc/frame_typical.png
 
-test: rtl
+test: deps rtl
 	$(PYTHON) -m pytest -q tests
 
 signoff: rtl

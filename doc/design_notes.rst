@@ -24,6 +24,13 @@ CSA
   the gate leakage of the output device flows through the pseudo-resistor. The floating-pair class-AB stage
   was kept.
 
+- **A 1000-photon frame left its mark on the next one.** The 0.5 um reset switch (about 15 kOhm) could not
+  discharge the 1 pF of the turned-on compression device in the 20 ns reset, so the next frame started
+  26 mV low at typical and a repeated 1000-photon frame read 39 mV apart in the channel. At 4 um the switch's
+  own charge at turn-off threw the output 90 mV the other way. At 1 um the residual is about 5 mV at typical
+  and 13 mV at fast_hot. At slow_cold the CSA still does not recover from a 1000-photon frame, with either
+  switch, and that stays open.
+
 FCF and drivers
 ---------------
 
@@ -38,6 +45,13 @@ FCF and drivers
   now held on the summing node while the array is shorted.
 - **Summing node kicked about 0.3 V in the H-bridge gap and the OTA railed.** Charge injection of the
   summing-side bridge switches and a 1.9 ns gap. Those switches were halved to 5 um and the gap cut to 1.4 ns.
+- **Falling store error of -31 mV and most of a 5 mV frame-to-frame memory.** Once the output PMOS gate hit
+  the rail, the capacitor-coupled NMOS gate bled back to its bias within a few ns, so long sinks fell to the
+  12.5 uA rest current. The output stage is now DC-coupled class-AB, with a common-gate device and a
+  translinear replica bias on the PMOS gate, so no bias is held on a capacitor.
+- **Memory of 13 mV after that fix.** The amplifier could not forget a 0.3 V swing within the 10 ns plate
+  short, and the slew-limited pre-charge kept the difference. The drivers now also short the plates from the
+  end of the SAR sample until the pre-charge, which leaves 45 ns to settle.
 - **Mirror pole near 95 MHz limited the OTA's phase margin.** The PMOS mirror loads were shortened to
   L = 0.25 um.
 

@@ -3,7 +3,7 @@ Design review of the plan
 
 The plan was reviewed once before any circuit was drawn, by readers who had only the requirements and the
 plan. Each fault below was worked through with a concrete case and fixed in the plan. No limit was eased.
-The table names the bench or test that now covers each case, and what it shows in the current schematic.
+The table names the bench or test that now covers each case.
 
 .. list-table::
    :header-rows: 1
