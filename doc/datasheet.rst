@@ -106,7 +106,105 @@ pre-charge, so that a large frame leaves nothing in the next one.
 Results
 -------
 
-RESULTS_TABLE
+Every figure is from the schematic (no layout is drawn yet), from one ``signoff run signoff/rimpix.toml`` in a
+clean clone by ``.ci/run``, with the corners typical (tt, 1.20 V, 27 C), slow_cold (ss, 1.08 V, -20 C) and
+fast_hot (ff, 1.32 V, 85 C). The supply-step figure is from the same run's log, read by ``rimpix.post``, because
+that run stopped the supply bench at its 30-minute limit after it had printed its readings; the limit is now
+90 minutes. Open rows and their reasons are in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - typical
+     - slow_cold
+     - fast_hot
+     - state
+   * - gain (mV/photon)
+     - 1.28 to 1.92
+     - 1.54
+     - -3.81
+     - 1.32
+     - open
+   * - compression, least slope (uV/photon)
+     - >= 10
+     - -212
+     - broken
+     - -188
+     - open
+   * - ENC, .noise estimate (e- rms)
+     - <= 130
+     - 860
+     - 1014
+     - 919
+     - open
+   * - supply step (mV)
+     - <= 0.8
+     - 5.6
+     - not read
+     - not read
+     - open
+   * - settle at 40 ns of store (mV)
+     - <= 0.5
+     - 5.0
+     - 270
+     - 10.3
+     - open
+   * - DAC DNL, 20 samples (LSB)
+     - <= 0.8
+     - 0.19
+     - 0.25
+     - 0.16
+     - met
+   * - DAC charge error, 20 samples (%)
+     - <= 4
+     - 3.37
+     - 3.62
+     - 3.23
+     - met
+   * - power (uW)
+     - <= 600
+     - 592
+     - 
+     - 
+     - met
+   * - one photon after 1000 (mV)
+     - 1.28 to 1.92
+     - -4.06
+     - 
+     - 
+     - open
+   * - 1000-photon swing (mV)
+     - <= 700
+     - 374
+     - -364
+     - 301
+     - passes the limit; slow_cold broken
+   * - stability, least phase margin (deg)
+     - >= 45
+     - 60 of 5 loops
+     - 
+     - 
+     - open, 3 loops not probed
+   * - start-up (us)
+     - <= 10
+     - 6.0
+     - 9.5
+     - 4.5
+     - met
+   * - model, sequencer bench, flow
+     - 
+     - 
+     - 
+     - 
+     - not built
+
+
+The channel works at typical and fast_hot for a single frame: one photon reads 1.54 mV at typical, and
+1000 photons fold into 374 mV. What breaks the main row is memory: a 1000-photon frame leaves the CSA
+drifting for about 150 ns after its reset, so the next frame reads about 5 mV low. At slow_cold the output
+alternates from frame to frame, which is not diagnosed yet.
 
 Gain extraction
 ---------------
@@ -118,4 +216,14 @@ keep both readings on the linear part of the transfer. The full tester procedure
 Known limitations
 -----------------
 
-LIMITATIONS
+- The channel has frame-to-frame memory after a large signal. The CSA resets 1 pF of compressed feedback in
+  the 20 ns reset, but its output drifts by about 2.5 mV over the next 150 ns, which the flip does not
+  remove. One photon after a 1000-photon frame reads wrong.
+- At slow_cold the output alternates between frames. The cause is not found yet.
+- The ENC estimate is far above its limit. The FCF amplifier's voltage noise on the summing node, which
+  carries the 2.8 pF array, dominates.
+- The CSA moves by several mV for a 50 mV vdda step, through its folding nodes.
+- The FCF output settles to 1 mV only about 5 ns after the flip window at slow_cold.
+- The reference buffers and the tune loop have no loop-gain probe yet, and the string current's supply
+  rejection is 25 to 36 dB where 60 dB is planned.
+- The tune loop's trim has no range left at fast_hot, where R_in rests at its untrimmed value.

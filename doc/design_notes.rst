@@ -111,3 +111,11 @@ Channel and benches
   sweeps every code in one DC analysis from a decoded bench source (1.6 min a sample).
 - **The tune loop is 60 % of a channel transient.** Its switched capacitor at 100 MHz forces time points and
   rejected steps every clock edge (2 min 13 s for one frame with it, 54 s with vtune held).
+- **The supply bench ran past its 30-minute limit.** Seven runs of two frames each took longer than
+  signoff's default time-out with eight runs sharing the machine, so the row gave no value. The channel
+  benches now allow 90 minutes, and the supply bench is listed first so that it starts first.
+- **A falling swing passed the swing row.** At slow_cold the 1000-photon frame read 364 mV below the zero
+  frame, and the row's lone 700 mV maximum passed it. A row of the project's own holds the swing positive.
+- **The supply post script refused its own log.** A measure inside a loop prints its name once a pass, so
+  the log held ``stepped`` six times with different values. A name printed twice is now refused only where
+  a figure uses it.

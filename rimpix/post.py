@@ -16,19 +16,36 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 LINE = re.compile(rf"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*({NUMBER})\s*$")
 
 
+class Values(dict):
+    """Values read from a log. A name printed twice with different values, as a measure inside a loop
+    prints it, is kept but cannot be used."""
+
+    def __init__(self):
+        super().__init__()
+        self.ambiguous = set()
+
+    def __getitem__(self, name):
+        if name in self.ambiguous:
+            raise MeasureError(f"{name} is printed twice with different values")
+        return super().__getitem__(name)
+
+    def items(self):
+        return [(name, value) for name, value in super().items() if name not in self.ambiguous]
+
+
 def read_values(log_path):
-    """Every `name = number` line of a log; a name printed twice with two values is an error."""
+    """Every `name = number` line of a log."""
     path = Path(log_path)
     if not path.is_file():
         raise MeasureError(f"{path} is missing")
-    values = {}
+    values = Values()
     for line in path.read_text(errors="replace").splitlines():
         match = LINE.match(line)
         if not match:
             continue
         name, value = match.group(1), float(match.group(2))
-        if name in values and values[name] != value:
-            raise MeasureError(f"{name} is printed twice with different values")
+        if name in values and dict.__getitem__(values, name) != value:
+            values.ambiguous.add(name)
         values[name] = value
     return values
 

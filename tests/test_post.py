@@ -30,10 +30,15 @@ def test_missing_folder_fails(monkeypatch):
     assert post.main(["gain"]) == 2
 
 
-def test_value_printed_twice_differently_fails(tmp_path):
-    (tmp_path / "run.log").write_text("out0 = 1\nout0 = 2\n")
+def test_value_printed_twice_differently_fails_when_used(tmp_path):
+    (tmp_path / "run.log").write_text("out0 = 1\nout0 = 2\nphotons0 = 0\nstepped = 3\nstepped = 4\n")
+    values = post.read_values(tmp_path / "run.log")
     with pytest.raises(MeasureError):
-        post.read_values(tmp_path / "run.log")
+        values["out0"]
+    with pytest.raises(MeasureError):
+        post.series(values, "out")
+    assert values["photons0"] == 0.0
+    assert post.main(["gain", str(tmp_path)]) == 1
 
 
 def test_series_refuses_gaps():
