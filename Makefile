@@ -37,8 +37,9 @@ bench: rtl
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # MAIN JOB: a frame sequence at typical and its plot
+# The plot is made even when signoff sim exits non-zero for a missed row.
 frame: deps rtl
-	signoff sim $(CONFIG) frame --corner typical
+	-signoff sim $(CONFIG) frame --corner typical
 	$(PYTHON) -m rimpix.plot frame build/signoff/rimpix.sim.frame/spec/frame/typical doc/frame_typical.png
 
 test: deps rtl

@@ -28,8 +28,29 @@ CSA
   discharge the 1 pF of the turned-on compression device in the 20 ns reset, so the next frame started
   26 mV low at typical and a repeated 1000-photon frame read 39 mV apart in the channel. At 4 um the switch's
   own charge at turn-off threw the output 90 mV the other way. At 1 um the residual is about 5 mV at typical
-  and 13 mV at fast_hot. At slow_cold the CSA still does not recover from a 1000-photon frame, with either
-  switch, and that stays open.
+  and 13 mV at fast_hot. At slow_cold the CSA still did not recover from a 1000-photon frame with either
+  switch. The next four entries give the causes.
+- **Folding nodes collapsed after a 1000-photon frame.** The 127 uA tail exceeded each 73 uA folding source,
+  so the reset pulled one folding node to 0.19 V (0.10 V at slow_cold) and the tail to 0.17 V. Its recovery
+  after the hold opened lifted the held reference by 12.6 mV at typical, and by 71 mV and on to the rail at
+  slow_cold. NMOS followers from vdda, gated from the folding sources' resistor nodes, now catch the folding
+  nodes near 0.53 V (0.4 V at slow_cold) with no rest current.
+- **Diode clamps from vdda did not track the corners.** vdda less the folding node is about 0.3 V at every
+  corner, while the clamp's threshold moves by about 0.2 V from slow_cold to fast_hot, so a clamp that leaked
+  little at fast_hot barely clamped at slow_cold. The follower's gate on the source resistor node, 54 to
+  106 mV below vdda, cut the fast_hot leakage to about 40 nA.
+- **Held node 4.6 % above the input node.** An AC run at the rest point gave 466 fF at det and 487 fF on the
+  held node. The hold capacitor is now 14.5 um square, which gives -0.2 % at typical, +2.9 % at slow_cold and
+  -5.1 % at fast_hot.
+- **Memory of 3.5 mV with the folding nodes clamped.** The reset's up-slew closed the gap between the two
+  output gates by about 40 mV. With one Miller capacitor on xn and 3 pF across the gap, the gap came back
+  with a 40 ns time constant, so the amplifier's input was still 1 to 2.5 mV off when the reset opened, and
+  the output drifted through the baseline window. A larger or smaller gap capacitor, another split of the
+  class-AB pair and longer cascodes each left 2.7 to 12 mV. Two changes together cured it: split Miller
+  compensation (0.7 pF on each gate, 0.3 pF across the gap), and a CSA reset that starts as the SAR-DAC
+  sample ends, 50 ns in all, so the slew of a 1000-photon reset is over well before the baseline. The CSA
+  recovery bench now reads 0.025, 0.12 and 0.00 mV at typical, slow_cold and fast_hot, against 3.5, 3.3 and
+  1.2 mV with the clamps alone. A 40 ns reset left 0.18 mV at slow_cold, and a 30 ns one 26 mV.
 
 FCF and drivers
 ---------------
@@ -114,6 +135,15 @@ Channel and benches
 - **The supply bench ran past its 30-minute limit.** Seven runs of two frames each took longer than
   signoff's default time-out with eight runs sharing the machine, so the row gave no value. The channel
   benches now allow 90 minutes, and the supply bench is listed first so that it starts first.
+- **The references drifted through every channel bench.** At the operating point the sequencer's outputs
+  were low, so the reference hold was open and the held node floated to about 0.38 V. The first hold then
+  shared 0.11 pC with the vcsa line, which pulled the whole string down by 17 to 22 mV, and the string,
+  fed from a current source through about 300 kOhm into the lines' capacitors, came back with a time constant
+  near 1.5 us. vfcf and vpre moved by 1 to 1.5 mV from one frame to the next, which the first cut's
+  pre-charge adds to the zero level, so one photon after 1000 read 0.27 mV with the CSA repaired. The
+  sequencer now holds the CSA in reset while rst_n is low, the phase sources start at that level, and the
+  co-simulated frame bench takes rst inverted out of d_cosim and turns it back with an XSPICE inverter,
+  because d_cosim presents every output as 0 at the operating point.
 - **A falling swing passed the swing row.** At slow_cold the 1000-photon frame read 364 mV below the zero
   frame, and the row's lone 700 mV maximum passed it. A row of the project's own holds the swing positive.
 - **The supply post script refused its own log.** A measure inside a loop prints its name once a pass, so

@@ -114,3 +114,29 @@ A second reading of the plan found four more cases. Each holds for the plan as w
        the cascoded sink lose 120 mV of headroom and can leave saturation at code 255.
      - The project adds its own rows that run both DAC figures with 20 samples at all three corners.
      - ``dac`` rows ``dac_dnl_corners`` and ``dac_charge_corners``
+
+Review of the first cut
+-----------------------
+
+The first transistor-level cut was read with its waveforms, and its recovery from a large frame was measured
+apart from the channel benches. The faults found are kept here with the same columns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - The input pair's 127 uA tail exceeds each 73 uA folding source, so a 1000-photon frame and its reset
+       pull one folding node to 0.1 V (slow_cold). Its recovery couples through the pair into the held
+       reference, which ends 12 mV high at typical and runs to the rail at slow_cold. The next empty frame
+       reads 1 mV (typical) and 219 mV (slow_cold) of false signal.
+     - breaks main_typical, gain, compression, settle
+     - Folding nodes clamped by followers with no rest current, the held node's capacitance matched to the
+       input node's, split Miller compensation so that the output gates recover within a few ns, and a CSA
+       reset that starts as the SAR-DAC sample ends (50 ns).
+     - ``csa_recovery`` block bench at every corner, ``csa_hold``, ``main_typical``

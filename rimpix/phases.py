@@ -25,10 +25,21 @@ def run_sequencer(sources, test):
 
 
 def parse_edges(text):
-    """Edges per phase as (time in ns, level); a phase that is never driven is an error."""
+    """Edges per phase as (time in ns, level); a phase that is never driven is an error.
+
+    A level known on the start line becomes an edge at 0 ns, the phase's level at the operating point.
+    """
     edges = {name: [] for name in PHASES}
     for line in text.splitlines():
         fields = line.split()
+        if fields and fields[0] == "start":
+            for field in fields[1:]:
+                name, _, value = field.partition("=")
+                if name not in edges or value not in ("0", "1", "x"):
+                    raise ValueError(f"unreadable start line: {line!r}")
+                if value != "x":
+                    edges[name].append((0.0, int(value)))
+            continue
         if not fields or fields[0] != "edge":
             continue
         if len(fields) != 4 or fields[2] not in edges or fields[3] not in ("0", "1"):
@@ -41,8 +52,8 @@ def parse_edges(text):
 
 
 def pwl(events):
-    points = [(0.0, 0)]
-    level = 0
+    level = events[0][1] if events and events[0][0] <= 0 else 0
+    points = [(0.0, level)]
     for time, value in events:
         if value == level:
             continue

@@ -5,7 +5,7 @@ module sequencer (
     input  logic clk,
     input  logic rst_n,
     input  logic test,     // injection strobe in every frame while high
-    output logic rst,      // CSA reset and reference hold
+    output logic rst,      // CSA reset and reference hold, also held while rst_n is low
     output logic fsh,      // FCF capacitor shorted
     output logic fpre,     // FCF capacitor pre-charged
     output logic s0,       // R_in to the summing node
@@ -21,6 +21,7 @@ module sequencer (
   logic [4:0] cycle;
   logic [4:0] cycle_next;
   logic       test_frame;
+  logic       rst_frame;
 
   assign cycle_next = (cycle == FRAME - 1) ? '0 : cycle + 1'b1;
 
@@ -37,11 +38,15 @@ module sequencer (
 
   // PHASE DECODE
   // Outputs are registered on the cycle they belong to, so every phase edge sits on a clock edge.
+  // The CSA reset starts as the SAR-DAC sample ends, 30 ns before the frame's own reset phase. Charge that
+  // arrives after the sample is cleared in any case, and the amplifier needs the 50 ns to come back from a
+  // 1000-photon frame before the baseline opens.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      {rst, fsh, fpre, s0, pha, phb, inj, sar} <= '0;
+      rst_frame <= 1'b1;
+      {fsh, fpre, s0, pha, phb, inj, sar} <= '0;
     end else begin
-      rst  <= cycle_next <= 1;
+      rst_frame <= cycle_next >= 17 || cycle_next <= 1;
       fsh  <= cycle_next == 0;
       fpre <= cycle_next == 1;
       s0   <= (cycle_next >= 2 && cycle_next <= 6) || (cycle_next >= 8 && cycle_next <= 12);
@@ -51,5 +56,9 @@ module sequencer (
       sar  <= cycle_next >= 13 && cycle_next <= 16;
     end
   end
+
+  // The CSA stays in reset, with its reference held on vcsa, from power-up until the first frame, so that the
+  // held node never shares a stray charge with the vcsa line, whose string settles in microseconds.
+  assign rst = rst_frame || !rst_n;
 
 endmodule

@@ -47,6 +47,15 @@ xrs1 vdda s1 vdda rppd w=4u l=16u
 xmp2 f2 pb s2 vdda sg13_lv_pmos w=100u l=1u ng=10 ad=17p as=20.4p pd=3.4u ps=64.08u
 xrs2 vdda s2 vdda rppd w=4u l=16u
 
+* FOLDING NODE CLAMPS
+* The tail is larger than one folding source, so a 1000-photon step or the reset
+* after it would pull one folding node down until the pair and the tail left
+* saturation. These followers are off at rest and hold the node near 0.53 V
+* (0.4 V at slow_cold, 0.7 V at fast_hot). Their gates sit on the source
+* resistors, not on vdda, which keeps the rest leakage at fast_hot near 40 nA.
+xmcl1 vdda s1 f1 vssa sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; takes the tail surplus (54 uA, 80 uA at fast_hot) within 0.35 V of rest; shortest L has the highest threshold
+xmcl2 vdda s2 f2 vssa sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
 * FOLDED CASCODE
 xmpc1 d1 vcp f1 vdda sg13_lv_pmos w=36u l=0.5u ng=6 ad=6.12p as=8.16p pd=2.04u ps=26.72u  ; gm/ID 22 at L 0.5u, 10 uA
 xmpc2 xp vcp f2 vdda sg13_lv_pmos w=36u l=0.5u ng=6 ad=6.12p as=8.16p pd=2.04u ps=26.72u
@@ -74,12 +83,12 @@ xmop out xp vdda vdda sg13_lv_pmos w=20u l=0.5u ng=4 ad=3.4p as=5.1p pd=1.36u ps
 xmon out xn vssa vssa sg13_lv_nmos w=5u l=0.5u ng=2 ad=0.85p as=1.7p pd=0.68u ps=6.36u  ; gm/ID 11 at L 0.5u, 33 uA
 
 * COMPENSATION
-* xcpn ties the two output gates together above a few MHz. Without it a
-* common change of the folding currents reaches the output through the
-* control pair and the xp node capacitance, and the bias noise at 10 MHz is
-* not cancelled.
-xcpn xp xn cap_cmim w=45u l=45u  ; 3.0 pF
-xcc outz xn cap_cmim w=30u l=30u  ; 1.35 pF
+* Split Miller, one capacitor on each output gate. With one capacitor on xn and
+* 3 pF across the gate gap, the gap closed by a 1000-photon reset came back with
+* a 40 ns time constant and the next frame drifted by 3.5 mV.
+xcpn xp xn cap_cmim w=14u l=14u  ; 0.3 pF, small so the class-AB pair restores the gap within a few ns
+xcc outz xn cap_cmim w=21.6u l=21.6u  ; 0.7 pF
+xcmp outz xp cap_cmim w=21.6u l=21.6u  ; 0.7 pF, as xcc
 xrz out outz vssa rppd w=1u l=8u
 
 * WIRING
