@@ -26,6 +26,9 @@ xcsa_rin csa_out csa_sum vtune vddh 0 rin
 vcsa_sum csa_sum 0 0.5
 rdc_csa det csa_out 1g
 idc_csa 0 det dc {iforce}
+* At slow_cold gmin and source stepping fail here, and the transient fallback leaves the CSA railed. The
+* nodeset starts the search at the rest level and moves nothing at the solution.
+.nodeset v(det)=0.62 v(csa_out)=0.62
 
 * FCF LOOP, orientation B with every capacitor enabled and the SAR-DAC tracking
 xfcf_ota fcf_sum vfcf fcf_x ib_fcf vdda 0 fcf_ota

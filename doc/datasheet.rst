@@ -76,7 +76,7 @@ Frame
    * - 0 to 1
      - 0 to 20
      - reset
-     - reset switch and reference hold on
+     - reset switch and reference hold on, since 170 ns of the frame before
      - capacitor shorted (cycle 0), then charged between vfcf and vpre (cycle 1)
    * - 2 to 6
      - 20 to 70
@@ -96,11 +96,16 @@ Frame
    * - 13 to 19
      - 130 to 200
      - store
-     - integrates
+     - integrates to 170 ns, then reset
      - S0 off, output held; SAR-DAC tracks 130 to 170 ns
 
 With the test pin high the injection strobe covers cycles 6 and 7. One code is 27 nA in the pixel for
-20 ns, four photons. The drivers also short the FCF capacitor from the end of the SAR sample until the
+20 ns, four photons.
+
+The CSA reset starts as the SAR-DAC sample ends, so it lasts 50 ns. Charge that arrives after the sample
+would be cleared by the frame's reset in any case, so the dead time is the same, and the CSA has the time to
+come back from a 1000-photon frame before the next baseline opens. The sequencer also holds the CSA in reset
+while its own reset input is low. The drivers also short the FCF capacitor from the end of the SAR sample until the
 pre-charge, so that a large frame leaves nothing in the next one.
 
 Results

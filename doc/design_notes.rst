@@ -144,6 +144,11 @@ Channel and benches
   sequencer now holds the CSA in reset while rst_n is low, the phase sources start at that level, and the
   co-simulated frame bench takes rst inverted out of d_cosim and turns it back with an XSPICE inverter,
   because d_cosim presents every output as 0 at the operating point.
+- **The noise and stability benches lost their CSA operating point at slow_cold.** Once the folding nodes
+  were clamped, gmin and source stepping failed there and ngspice's transient fallback left the open-loop
+  CSA railed, so the ENC estimate read 1.7e9 e- and the CSA loop at C_f,min had no crossover. A nodeset at
+  the rest level on the CSA's input and output starts the search where the solution is. The channel fixture
+  has the same nodeset, which mends the typical corner, while slow_cold still takes the transient fallback.
 - **A falling swing passed the swing row.** At slow_cold the 1000-photon frame read 364 mV below the zero
   frame, and the row's lone 700 mV maximum passed it. A row of the project's own holds the swing positive.
 - **The supply post script refused its own log.** A measure inside a loop prints its name once a pass, so

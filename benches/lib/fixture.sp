@@ -32,6 +32,10 @@ xc_vddh vddh 0 cap_cmim w=20u l=20u
 
 * SENSOR AND SAR-DAC
 xsensor det 0 cap_cmim w=8.165u l=8.165u
+
+* The operating point has the CSA in reset. Without this nodeset gmin and source stepping fail at typical and
+* ngspice falls back to a transient operating point; at slow_cold it still does.
+.nodeset v(det)=0.62 v(xdut.csa_out)=0.62
 xsar out sample 0 sar_load
 
 * CLOCK
