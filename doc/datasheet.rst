@@ -111,11 +111,11 @@ pre-charge, so that a large frame leaves nothing in the next one.
 Results
 -------
 
-Every figure is from the schematic (no layout is drawn yet), from one ``signoff run signoff/rimpix.toml`` in a
-clean clone by ``.ci/run``, with the corners typical (tt, 1.20 V, 27 C), slow_cold (ss, 1.08 V, -20 C) and
-fast_hot (ff, 1.32 V, 85 C). The supply-step figure is from the same run's log, read by ``rimpix.post``, because
-that run stopped the supply bench at its 30-minute limit after it had printed its readings; the limit is now
-90 minutes. Open rows and their reasons are in ``signoff/pending``.
+Every figure is from the schematic (no layout is drawn yet), from one ``.ci/run`` of commit 4797c75 in a clean
+clone, which ran ``signoff run signoff/rimpix.toml`` with the corners typical (tt, 1.20 V, 27 C), slow_cold (ss,
+1.08 V, -20 C) and fast_hot (ff, 1.32 V, 85 C). The phase margins are read from that run's loop files by
+``rimpix.post``'s own functions, because the bench's post refuses a run with three of its eight loops
+missing. Open rows and their reasons are in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -128,34 +128,34 @@ that run stopped the supply bench at its 30-minute limit after it had printed it
      - state
    * - gain (mV/photon)
      - 1.28 to 1.92
-     - 1.54
-     - -3.81
-     - 1.32
-     - open
+     - 1.36
+     - 1.30
+     - 1.34
+     - met
    * - compression, least slope (uV/photon)
      - >= 10
-     - -212
-     - broken
-     - -188
-     - open
+     - 158
+     - 144
+     - 143
+     - met
    * - ENC, .noise estimate (e- rms)
      - <= 130
-     - 860
-     - 1014
-     - 919
+     - 858
+     - 1012
+     - 917
      - open
    * - supply step (mV)
      - <= 0.8
-     - 5.6
-     - not read
-     - not read
+     - 8.3
+     - 10.2
+     - 8.0
      - open
    * - settle at 40 ns of store (mV)
      - <= 0.5
-     - 5.0
-     - 270
-     - 10.3
-     - open
+     - 0.04
+     - 1.03
+     - 0.33
+     - open at slow_cold
    * - DAC DNL, 20 samples (LSB)
      - <= 0.8
      - 0.19
@@ -170,28 +170,28 @@ that run stopped the supply bench at its 30-minute limit after it had printed it
      - met
    * - power (uW)
      - <= 600
-     - 592
-     - 
-     - 
+     - 593
+     -
+     -
      - met
    * - one photon after 1000 (mV)
      - 1.28 to 1.92
-     - -4.06
-     - 
-     - 
-     - open
+     - 1.38
+     -
+     -
+     - met
    * - 1000-photon swing (mV)
-     - <= 700
-     - 374
-     - -364
-     - 301
-     - passes the limit; slow_cold broken
+     - <= 700, rising
+     - 383
+     - 409
+     - 303
+     - met
    * - stability, least phase margin (deg)
      - >= 45
-     - 60 of 5 loops
-     - 
-     - 
-     - open, 3 loops not probed
+     - 60
+     - 53
+     - 60
+     - open, 3 of 8 loops not probed
    * - start-up (us)
      - <= 10
      - 6.0
@@ -199,17 +199,15 @@ that run stopped the supply bench at its 30-minute limit after it had printed it
      - 4.5
      - met
    * - model, sequencer bench, flow
-     - 
-     - 
-     - 
-     - 
+     -
+     -
+     -
+     -
      - not built
 
-
-The channel works at typical and fast_hot for a single frame: one photon reads 1.54 mV at typical, and
-1000 photons fold into 374 mV. What breaks the main row is memory: a 1000-photon frame leaves the CSA
-drifting for about 150 ns after its reset, so the next frame reads about 5 mV low. At slow_cold the output
-alternates from frame to frame, which is not diagnosed yet.
+One photon right after a 1000-photon frame reads 1.38 mV at typical, and the empty frames before and after
+it read the same zero to within 0.02 mV. At slow_cold the frames after a 1000-photon frame still read their
+zero about 1.4 mV high. The gain sits 1.5 % (slow_cold) to 6 % (typical) above its lower limit.
 
 Gain extraction
 ---------------
@@ -221,14 +219,12 @@ keep both readings on the linear part of the transfer. The full tester procedure
 Known limitations
 -----------------
 
-- The channel has frame-to-frame memory after a large signal. The CSA resets 1 pF of compressed feedback in
-  the 20 ns reset, but its output drifts by about 2.5 mV over the next 150 ns, which the flip does not
-  remove. One photon after a 1000-photon frame reads wrong.
-- At slow_cold the output alternates between frames. The cause is not found yet.
+- At slow_cold a 1000-photon frame leaves the zero level of the following frames about 1.4 mV high, and the
+  settle bench reads that shift as 1.03 mV. The cause is not isolated yet.
 - The ENC estimate is far above its limit. The FCF amplifier's voltage noise on the summing node, which
   carries the 2.8 pF array, dominates.
-- The CSA moves by several mV for a 50 mV vdda step, through its folding nodes.
-- The FCF output settles to 1 mV only about 5 ns after the flip window at slow_cold.
+- A 50 mV vdda step moves the output by 8 to 10 mV. The CSA's folding nodes move 17 to 18 mV per step.
 - The reference buffers and the tune loop have no loop-gain probe yet, and the string current's supply
   rejection is 25 to 36 dB where 60 dB is planned.
 - The tune loop's trim has no range left at fast_hot, where R_in rests at its untrimmed value.
+- The operating point of the channel benches at slow_cold converges only by ngspice's transient fallback.

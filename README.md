@@ -28,32 +28,40 @@ quiet 2.5 V supply vddh, so a step on the analog supply vdda reaches no switch g
 
 ## Results
 
-Every figure is from the schematic (no layout is drawn yet), from one `signoff run signoff/rimpix.toml` in a
-clean clone by `.ci/run`, with the corners typical (tt, 1.20 V, 27 C), slow_cold (ss, 1.08 V, -20 C) and
-fast_hot (ff, 1.32 V, 85 C). The supply-step figure is from the same run's log, read by `rimpix.post`, because
-that run stopped the supply bench at its 30-minute limit after it had printed its readings; the limit is now
-90 minutes. Open rows and their reasons are in `signoff/pending`.
+Every figure is from the schematic (no layout is drawn yet), from one `.ci/run` of commit 4797c75 in a clean
+clone, which ran `signoff run signoff/rimpix.toml` with the corners typical (tt, 1.20 V, 27 C), slow_cold (ss,
+1.08 V, -20 C) and fast_hot (ff, 1.32 V, 85 C) in 30.5 minutes on 8 cores. The phase margins are read from
+that run's loop files by `rimpix.post`'s own functions, because the bench's post refuses a run with three of
+its eight loops missing. Open rows and their reasons are in `signoff/pending`.
 
 | row | limit | typical | slow_cold | fast_hot | state |
 |---|---|---|---|---|---|
-| gain (mV/photon) | 1.28 to 1.92 | 1.54 | -3.81 | 1.32 | open |
-| compression, least slope (uV/photon) | >= 10 | -212 | broken | -188 | open |
-| ENC, .noise estimate (e- rms) | <= 130 | 860 | 1014 | 919 | open |
-| supply step (mV) | <= 0.8 | 5.6 | not read | not read | open |
-| settle at 40 ns of store (mV) | <= 0.5 | 5.0 | 270 | 10.3 | open |
+| gain (mV/photon) | 1.28 to 1.92 | 1.36 | 1.30 | 1.34 | met |
+| compression, least slope (uV/photon) | >= 10 | 158 | 144 | 143 | met |
+| ENC, .noise estimate (e- rms) | <= 130 | 858 | 1012 | 917 | open |
+| supply step (mV) | <= 0.8 | 8.3 | 10.2 | 8.0 | open |
+| settle at 40 ns of store (mV) | <= 0.5 | 0.04 | 1.03 | 0.33 | open at slow_cold |
 | DAC DNL, 20 samples (LSB) | <= 0.8 | 0.19 | 0.25 | 0.16 | met |
 | DAC charge error, 20 samples (%) | <= 4 | 3.37 | 3.62 | 3.23 | met |
-| power (uW) | <= 600 | 592 | | | met |
-| one photon after 1000 (mV) | 1.28 to 1.92 | -4.06 | | | open |
-| 1000-photon swing (mV) | <= 700 | 374 | -364 | 301 | passes the limit; slow_cold broken |
-| stability, least phase margin (deg) | >= 45 | 60 of 5 loops | | | open, 3 loops not probed |
+| power (uW) | <= 600 | 593 | | | met |
+| one photon after 1000 (mV) | 1.28 to 1.92 | 1.38 | | | met |
+| 1000-photon swing (mV) | <= 700, rising | 383 | 409 | 303 | met |
+| stability, least phase margin (deg) | >= 45 | 60 | 53 | 60 | open, 3 of 8 loops not probed |
 | start-up (us) | <= 10 | 6.0 | 9.5 | 4.5 | met |
 | model, sequencer bench, flow | | | | | not built |
 
-The channel works at typical and fast_hot for a single frame: one photon reads 1.54 mV at typical, and
-1000 photons fold into 374 mV. What breaks the main row is memory: a 1000-photon frame leaves the CSA
-drifting for about 150 ns after its reset, so the next frame reads about 5 mV low. At slow_cold the output
-alternates from frame to frame, which is not diagnosed yet.
+One photon read right after a 1000-photon frame gives 1.38 mV at typical, and the empty frames before and
+after it read the same zero to within 0.02 mV. Three changes made the channel forget a large frame:
+
+- the CSA's folding nodes are clamped and its output gates have split Miller compensation, so its class-AB
+  stage recovers within a few ns;
+- the CSA reset starts as the SAR-DAC sample ends, which leaves 50 ns for a 1000-photon reset;
+- the sequencer holds the CSA in reset while its own reset is low, so the held reference never dumps a stray
+  charge into the vcsa line, whose string takes microseconds to settle.
+
+At slow_cold the frames after a 1000-photon frame still read their zero about 1.4 mV high, which the settle
+row shows. The gain sits only 1.5 % (slow_cold) to 6 % (typical) above its lower limit. The operating point
+of the channel benches at slow_cold converges only by ngspice's transient fallback, which signoff notes.
 
 ![frame sequence at typical](doc/frame_typical.png)
 
@@ -61,7 +69,7 @@ alternates from frame to frame, which is not diagnosed yet.
 
 | file | block |
 |---|---|
-| `spice/csa_amp.sp` | CSA forward amplifier: folded cascode, class-AB output, Miller compensation |
+| `spice/csa_amp.sp` | CSA forward amplifier: folded cascode with clamped folding nodes, class-AB output, split Miller compensation |
 | `spice/csa_feedback.sp` | compression NMOS, cap_cmim and reset switch |
 | `spice/inj_cell.sp` | pixel PMOS of the injection mirror and the steering pair |
 | `spice/csa_core.sp` | the three above with the reference hold; the block to be drawn |
