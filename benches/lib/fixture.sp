@@ -32,11 +32,12 @@ xc_vddh vddh 0 cap_cmim w=20u l=20u
 
 * SENSOR AND SAR-DAC
 xsensor det 0 cap_cmim w=8.165u l=8.165u
+xsar out sample 0 sar_load
 
-* The operating point has the CSA in reset. Without this nodeset gmin and source stepping fail at typical and
+* OPERATING POINT
+* The CSA is in reset at the operating point. Without this nodeset gmin and source stepping fail at typical and
 * ngspice falls back to a transient operating point; at slow_cold it still does.
 .nodeset v(det)=0.62 v(xdut.csa_out)=0.62
-xsar out sample 0 sar_load
 
 * CLOCK
 vclk clk_source 0 pulse(0 {vdd} 0 0.2n 0.2n 4.8n 10n)
