@@ -9,7 +9,7 @@ xmb1 pbc ib vssa vssa sg13_lv_nmos w=10.5u l=2u ng=1 ad=3.57p as=3.57p pd=21.68u
 xmb1c pb vcb pbc vssa sg13_lv_nmos w=16u l=0.5u ng=2 ad=2.72p as=5.44p pd=0.68u ps=17.36u
 xmpd pb pb pds vdda sg13_lv_pmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u  ; one tenth of a folding source
 xrpd vdda pds vdda rppd w=0.5u l=20u  ; ten times xrs1
-xcpb pb vdda cap_cmim w=25u l=25u
+xcpb pb vdda cap_cmim w=50u l=50u
 xmb2 vabp ib vssa vssa sg13_lv_nmos w=3.2u l=2u ng=1 ad=1.088p as=1.088p pd=7.08u ps=7.08u  ; 1.5 uA
 xmb3 vabn pb b3s vdda sg13_lv_pmos w=3.4u l=1u ng=1 ad=1.156p as=1.156p pd=7.48u ps=7.48u  ; 2.5 uA
 xrb3 vdda b3s vdda rppd w=0.5u l=59u
@@ -32,12 +32,28 @@ xrcp vcp vssa vssa rppd w=0.5u l=340u  ; 0.45 V at 2.7 uA
 xccp vcp vssa cap_cmim w=15u l=15u
 xmcn vcn vcn vssa vssa sg13_lv_nmos w=0.5u l=1.3u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; 0.45 V, low enough for xmnc2 at fast_hot
 xccn vcn vssa cap_cmim w=10u l=10u
+* The input cascode gate is a replica of the cascode over a resistor drop. The
+* drop follows ib as the pair's tail does, so the pair keeps about 0.15 V across it
+* from slow_cold to fast_hot. The capacitor makes it slower than a frame.
+xmb7 vckf pb b7s vdda sg13_lv_pmos w=3.4u l=1u ng=1 ad=1.156p as=1.156p pd=7.48u ps=7.48u
+xrb7 vdda b7s vdda rppd w=0.5u l=59u
+xmkd vckf vckf vckr vssa sg13_lv_nmos w=1.2u l=0.5u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u  ; density of xmk1
+xrk vckr vssa vssa rppd w=0.5u l=360u  ; 0.47 V at 2.5 uA
+xrckf vckf vck vssa rppd w=0.5u l=400u
+xcck vck vssa cap_cmim w=36.5u l=36.5u  ; 2 pF, 0.4 us with xrckf
 
 * INPUT PAIR
 * L 0.5u keeps the pair near 100 fF at gm/ID 21 with its 1/f corner near 0.6 MHz.
-xm1 f1 in tail vssa sg13_lv_nmos w=60u l=0.5u ng=6 ad=10.2p as=13.6p pd=2.04u ps=42.72u  ; gm/ID 21 at L 0.5u, 63 uA
-xm2 f2 ref tail vssa sg13_lv_nmos w=60u l=0.5u ng=6 ad=10.2p as=13.6p pd=2.04u ps=42.72u
+xm1 c1 in tail vssa sg13_lv_nmos w=60u l=0.5u ng=6 ad=10.2p as=13.6p pd=2.04u ps=42.72u  ; gm/ID 21 at L 0.5u, 63 uA
+xm2 c2 ref tail vssa sg13_lv_nmos w=60u l=0.5u ng=6 ad=10.2p as=13.6p pd=2.04u ps=42.72u
 xmt tail ib vssa vssa sg13_lv_nmos w=140.8u l=2u ng=8 ad=23.936p as=29.92p pd=2.72u ps=91.4u  ; 127 uA
+
+* INPUT CASCODES
+* The folding nodes follow vdda by several mV (the folding sources' gate lags vdda
+* through their drain overlap). The cascodes keep that off the pair's drains, whose
+* overlap would otherwise carry it into det and the held node.
+xmk1 f1 vck c1 vssa sg13_lv_nmos w=30u l=0.5u ng=6 ad=5.1p as=6.8p pd=2.04u ps=22.72u  ; 2.1 uA/um, gm/ID 17
+xmk2 f2 vck c2 vssa sg13_lv_nmos w=30u l=0.5u ng=6 ad=5.1p as=6.8p pd=2.04u ps=22.72u
 
 * FOLDING SOURCES
 * Source resistors drop about 75 mV, so each source makes the noise of a
@@ -57,8 +73,8 @@ xmcl1 vdda s1 f1 vssa sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u 
 xmcl2 vdda s2 f2 vssa sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * FOLDED CASCODE
-xmpc1 d1 vcp f1 vdda sg13_lv_pmos w=36u l=0.5u ng=6 ad=6.12p as=8.16p pd=2.04u ps=26.72u  ; gm/ID 22 at L 0.5u, 10 uA
-xmpc2 xp vcp f2 vdda sg13_lv_pmos w=36u l=0.5u ng=6 ad=6.12p as=8.16p pd=2.04u ps=26.72u
+xmpc1 d1 vcp f1 f1 sg13_lv_pmos w=36u l=0.5u ng=6 ad=6.12p as=8.16p pd=2.04u ps=26.72u  ; gm/ID 22 at L 0.5u, 10 uA
+xmpc2 xp vcp f2 f2 sg13_lv_pmos w=36u l=0.5u ng=6 ad=6.12p as=8.16p pd=2.04u ps=26.72u
 xmnc1 d1 vcn n1 vssa sg13_lv_nmos w=15.6u l=0.5u ng=2 ad=2.652p as=5.304p pd=0.68u ps=16.96u  ; gm/ID 23 at L 0.5u
 xmnc2 xn vcn n2 vssa sg13_lv_nmos w=15.6u l=0.5u ng=2 ad=2.652p as=5.304p pd=0.68u ps=16.96u
 xmn1 n1 d1 vssa vssa sg13_lv_nmos w=9.6u l=1u ng=1 ad=3.264p as=3.264p pd=19.88u ps=19.88u  ; gm/ID 18 at L 1u, 10 uA

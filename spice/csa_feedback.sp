@@ -10,7 +10,7 @@ xmfb out in out vssa sg13_lv_nmos w=10u l=10u ng=1 ad=3.4p as=3.4p pd=20.68u ps=
 xcf in out cap_cmim w=7.5u l=7.5u  ; 84 fF, 100 fF with overlap and wiring
 
 * RESET
-xmrst in rst out vssa sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; resets the 1 pF of a compressed frame within the 20 ns, where a wider switch injects more charge than it removes
+xmrst in rst out vssa sg13_hv_nmos w=2.5u l=0.6u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u  ; settles the CSA in reset within 50 ns after a 1000-photon frame; 4 um settles better but injects 90 mV
 
 * WIRING
 xw1 in vssa cparasitic c=5f

@@ -50,18 +50,22 @@ xrin out vfcf 0 rppd w=1u l=57u
 
 .control
 set num_threads=1
-save v(out) v(xcore.xamp.f1) v(xcore.xamp.f2) v(xcore.ref)
+save v(out) v(xcore.xamp.f1) v(xcore.xamp.f2) v(xcore.xamp.c1) v(xcore.xamp.c2) v(xcore.ref)
 tran 0.05n 200n 0 0.1n
 meas tran base_mid find v(out) at=130n
 meas tran base_end find v(out) at=195n
 meas tran f1_base find v(xcore.xamp.f1) at=130n
 meas tran f2_base find v(xcore.xamp.f2) at=130n
 meas tran ref_base find v(xcore.ref) at=130n
+meas tran c1_base find v(xcore.xamp.c1) at=130n
+meas tran c2_base find v(xcore.xamp.c2) at=130n
 set base_mid_value = $&base_mid
 set base_end_value = $&base_end
 set f1_base_value = $&f1_base
 set f2_base_value = $&f2_base
 set ref_base_value = $&ref_base
+set c1_base_value = $&c1_base
+set c2_base_value = $&c2_base
 alterparam dstep = 0.05
 reset
 tran 0.05n 200n 0 0.1n
@@ -70,17 +74,25 @@ meas tran step_end find v(out) at=195n
 meas tran f1_step find v(xcore.xamp.f1) at=130n
 meas tran f2_step find v(xcore.xamp.f2) at=130n
 meas tran ref_step find v(xcore.ref) at=130n
+meas tran c1_step find v(xcore.xamp.c1) at=130n
+meas tran c2_step find v(xcore.xamp.c2) at=130n
 let shift_mid_mv = 1000*(step_mid - $base_mid_value)
 let shift_end_mv = 1000*(step_end - $base_end_value)
 let f1_move_mv = 1000*(f1_step - $f1_base_value)
 let f2_move_mv = 1000*(f2_step - $f2_base_value)
 let fold_mismatch_mv = f1_move_mv - f2_move_mv
 let ref_move_mv = 1000*(ref_step - $ref_base_value)
+let c1_move_mv = 1000*(c1_step - $c1_base_value)
+let c2_move_mv = 1000*(c2_step - $c2_base_value)
+let drain_mismatch_mv = c1_move_mv - c2_move_mv
 echo "shift_30ns_mv = $&shift_mid_mv"
 echo "shift_95ns_mv = $&shift_end_mv"
 echo "f1_move_mv = $&f1_move_mv"
 echo "f2_move_mv = $&f2_move_mv"
 echo "fold_mismatch_mv = $&fold_mismatch_mv"
 echo "ref_move_mv = $&ref_move_mv"
+echo "c1_move_mv = $&c1_move_mv"
+echo "c2_move_mv = $&c2_move_mv"
+echo "drain_mismatch_mv = $&drain_mismatch_mv"
 .endc
 .end
