@@ -51,6 +51,31 @@ CSA
   sample ends, 50 ns in all, so the slew of a 1000-photon reset is over well before the baseline. The CSA
   recovery bench now reads 0.025, 0.12 and 0.00 mV at typical, slow_cold and fast_hot, against 3.5, 3.3 and
   1.2 mV with the clamps alone. A 40 ns reset left 0.18 mV at slow_cold, and a 30 ns one 26 mV.
+- **Folding nodes followed vdda by 17 to 18 mV per 50 mV step.** The PMOS cascodes had their wells on
+  vdda, so the step moved their threshold. With the wells on their sources the folding nodes still moved 8.5
+  and 11 mV at typical (first attempt, CSA block supply bench), and the CSA output shift grew from 0.93 to
+  1.6 mV, because the rest of the move is the folding sources' gate lagging vdda through their drain overlap
+  (about 1 % of the folding current for 100 ns) and the cascode gate, an I R drop fed from the same line.
+  Second attempt: NMOS cascodes between the input pair and the folding nodes, their gate a replica over a
+  resistor drop that follows ib, behind a 0.4 us filter. The pair's drains now move 0.57 / 0.72 mV at
+  typical, 0.39 / 0.56 at slow_cold and 1.12 / 1.84 at fast_hot, and the CSA output 30 ns after the step
+  0.34 / 0.58 / 1.35 mV (0.93 / 1.24 / 1.50 before). At fast_hot the folding PMOS cascode on the output side
+  has about 0.1 V across it, so that folding node follows the class-AB gate and the pair drains differ by
+  0.7 mV. The plan's 0.5 mV per node and 0.1 mV between them are not met yet.
+- **A filtered cascode gate kept the memory of the reset.** A 2 pF filter on the folding cascode's gate
+  line (tried to quiet it against vdda) was kicked by the reset of a 1000-photon frame and came back over
+  about 200 ns. That line keeps its 0.34 pF.
+- **The input cascodes rang in reset.** With a 1 um reset switch the CSA in reset is a follower with little
+  phase margin, and after a 1000-photon frame it was still 0.3 mV off at the end of the 50 ns reset, so the
+  next frame started 1.2 mV low and the recovery bench read -0.26 mV at slow_cold against 0.16. The recovery
+  bench gives 1.28 / -0.26 / 0.07 / 0.004 mV at slow_cold for 0.8 / 1.33 / 2.5 / 4 um. A 4 um switch
+  injects about 90 mV at its opening, which the swing cannot spare, so the switch is 2.5 um by 0.6 um
+  (0.003 / 0.066 / -0.007 mV at typical, slow_cold, fast_hot, about 45 mV of pedestal).
+- **Phase margin at C_f,max of 37 deg with slow devices and fast passives.** The crossed corners (ss, cold,
+  1.08 V, resistors and capacitors at bcs) shrink the Miller capacitors while the output devices are slow,
+  and the recovery bench read -0.81 mV there. The Miller capacitors went from 0.7 to 0.83 pF, which gives
+  45.5 deg and 0.08 mV there, and 61 / 63 / 57 deg at typical, slow_cold and fast_hot. The lasting supply
+  shift of the CSA output (95 ns after the step) does not change with them.
 
 FCF and drivers
 ---------------

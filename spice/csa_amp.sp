@@ -103,8 +103,8 @@ xmon out xn vssa vssa sg13_lv_nmos w=5u l=0.5u ng=2 ad=0.85p as=1.7p pd=0.68u ps
 * 3 pF across the gate gap, the gap closed by a 1000-photon reset came back with
 * a 40 ns time constant and the next frame drifted by 3.5 mV.
 xcpn xp xn cap_cmim w=14u l=14u  ; 0.3 pF, small so the class-AB pair restores the gap within a few ns
-xcc outz xn cap_cmim w=21.6u l=21.6u  ; 0.7 pF
-xcmp outz xp cap_cmim w=21.6u l=21.6u  ; 0.7 pF, as xcc
+xcc outz xn cap_cmim w=23.5u l=23.5u  ; 0.83 pF, 45 deg at C_f,max with ss devices and bcs capacitors
+xcmp outz xp cap_cmim w=23.5u l=23.5u  ; as xcc
 xrz out outz vssa rppd w=1u l=8u
 
 * WIRING
