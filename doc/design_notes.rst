@@ -76,6 +76,13 @@ CSA
   and the recovery bench read -0.81 mV there. The Miller capacitors went from 0.7 to 0.83 pF, which gives
   45.5 deg and 0.08 mV there, and 61 / 63 / 57 deg at typical, slow_cold and fast_hot. The lasting supply
   shift of the CSA output (95 ns after the step) does not change with them.
+- **Folding PMOS cascode in triode at fast_hot.** With the folding cascode's gate at 0.45 V, the output-side
+  cascode had 0.10 V across it at fast_hot (0.05 V at 1.08 V, fast and hot), so the first stage lost its
+  gain there and the CSA output moved 1.45 mV (13 mV at 1.08 V) for a 50 mV step. The headroom between vdda
+  and the class-AB gate is only the output PMOS's gate voltage less the folding source's resistor drop,
+  about 0.36 V at fast_hot, and the cascode's gate now sits 60 mV higher (0.51 V at typical), which splits it
+  0.18 / 0.18 V. The lasting shift is now -0.30 mV at fast_hot and 3.0 mV at 1.08 V fast and hot, where
+  0.3 V is all there is.
 
 FCF and drivers
 ---------------

@@ -140,3 +140,57 @@ apart from the channel benches. The faults found are kept here with the same col
        input node's, split Miller compensation so that the output gates recover within a few ns, and a CSA
        reset that starts as the SAR-DAC sample ends (50 ns).
      - ``csa_recovery`` block bench at every corner, ``csa_hold``, ``main_typical``
+   * - 12
+     - With p1 pre-charged on the output and p2 on vpre, the output is x(t_s) + x(t_r) - vpre +
+       (q_b - q_s)/C, so the OTA's offset, its 1/f noise and the slow noise of vfcf add twice and the zero
+       level carries twice the OTA's offset from pixel to pixel.
+     - breaks enc, fixed-pattern offset
+     - p1 pre-charged on vpre and p2 on the OTA output, so the output is vpre + x(t_s) - x(t_r) +
+       (q_b - q_s)/C, a correlated double sample of the summing node, and vpre (0.20 V) is the zero level.
+     - ``noise`` sampled terms, ``zero_mismatch``, ``frame`` zero level
+   * - 13
+     - The first-cut OTA (0.2 mS, 0.34 pF) puts about 190 uV rms on the SAR-DAC plate (100 e-), which the
+       noise budget missed, while the estimate counted the current through C_FCF and C_par as gated and took
+       the held output from 1 kHz with no account of the sample pair.
+     - breaks enc
+     - Gated terms (current through R_in only) and sampled terms (closed-loop .noise at each instant,
+       combined as x(t_s) - x(t_r)) are kept apart; OTA input pair of at least 0.7 mS with long loads.
+     - ``noise`` prints each term; unit tests of the weighting
+   * - 14
+     - vfcf reaches the output directly and through R_in, 2.2 times for a step between the windows, and the
+       first cut's string current rejects the supply by only 25 to 36 dB where 61 dB is needed.
+     - breaks supply_step
+     - vfcf may move by at most 45 uV within a frame for a 50 mV step.
+     - ``supply`` prints the vfcf and vpre moves
+   * - 15
+     - A 5 ns closed-loop time constant for the OTA's noise leaves 0.76 mV at 40 ns of store at slow_cold.
+     - breaks settle at slow_cold
+     - Closed-loop time constant of 4 ns at slow_cold and no faster (about 3.3 ns at typical).
+     - ``settle`` at slow_cold
+   * - 16
+     - At that bandwidth the two sampled terms come to 72 and 79 uV with the switches' kT/C, and vpre, now
+       the zero level, carried no term; a fast buffer on a 1 pF line would add 95 e-.
+     - breaks enc
+     - vpre on a reservoir of about 50 pF behind a slow buffer (a 16 mV step, the same every frame, at most
+       30 uV of noise), and 40 e- for each sampled term.
+     - ``noise`` vpre term
+   * - 17
+     - One folding node moving 1 mV puts 0.022 fC on the input and moves the held node by 61 uV, so the 1 mV
+       rule broke the 0.15 mV allowance.
+     - breaks supply_step
+     - Each node under the pair's drain overlap within 0.5 mV per 50 mV step and the two equal within 0.1 mV,
+       the held node matched to the input node. The PMOS cascodes' wells sit on their sources, and NMOS
+       cascodes keep the folding nodes off the pair's drains.
+     - ``csa_supply`` block bench (folding nodes, pair drains, held node), ``supply_mismatch``
+   * - 18
+     - The power table kept 2 x 20 uA folding branches against a 120 uA tail and stood 87 uW below the
+       measured 592 uW.
+     - breaks power
+     - Clamps instead of larger folding sources, and a budget rebased on the measured power (tune loop to
+       15 uA, OTA to 90 uA, target 560 uW).
+     - ``power`` at typical
+   * - 19
+     - At 30 s a frame the channel benches need 150 to 175 CPU-minutes, beyond the CI target.
+     - breaks the CI time
+     - 60 s a frame in the co-simulated frame bench and 30 s elsewhere, every bench timed at every corner.
+     - CI wall time; bench times in the README

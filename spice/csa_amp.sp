@@ -28,7 +28,7 @@ xmcbm vcbm vcbm vssa vssa sg13_lv_nmos w=3.2u l=2u ng=1 ad=1.088p as=1.088p pd=7
 * so the folding nodes under the input pair move little when vdda steps. Its
 * level follows ib (low when cold, high when hot), which keeps the degenerated
 * folding sources and the cascodes saturated from 1.08 V to 1.32 V.
-xrcp vcp vssa vssa rppd w=0.5u l=340u  ; 0.45 V at 2.7 uA
+xrcp vcp vssa vssa rppd w=0.5u l=385u  ; 0.51 V at 2.7 uA, shares the headroom of fast_hot between the folding source and its cascode
 xccp vcp vssa cap_cmim w=15u l=15u
 xmcn vcn vcn vssa vssa sg13_lv_nmos w=0.5u l=1.3u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; 0.45 V, low enough for xmnc2 at fast_hot
 xccn vcn vssa cap_cmim w=10u l=10u
