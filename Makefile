@@ -3,7 +3,7 @@ CONFIG := signoff/rimpix.toml
 CORNER ?= typical
 BENCH ?= frame
 
-.PHONY: all deps rtl gmid bench frame test signoff ci clean
+.PHONY: all deps rtl gmid layout bench frame test signoff ci clean
 
 all: rtl
 
@@ -31,6 +31,17 @@ gmid:
 	$(PYTHON) -m rimpix.gmid
 	$(PYTHON) -m rimpix.gmid --process ss --temp -20
 	$(PYTHON) -m rimpix.gmid --process ff --temp 85
+
+# DRAWN CORE
+# The kit's PCells are made by KLayout's own Python, which holds the klayout module.
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+CORE_SOURCES := layout/csa_core.py layout/pcell.py spice/csa_core.sp spice/csa_amp.sp spice/csa_feedback.sp spice/inj_cell.sp
+
+layout: build/gds/csa_core.gds
+
+build/gds/csa_core.gds: $(CORE_SOURCES)
+	$(PYTHON) -m pip install -q --disable-pip-version-check gdstk
+	KLAYOUT_PYTHON=$(KLAYOUT_PYTHON) $(PYTHON) layout/csa_core.py $@
 
 # ONE BENCH AT ONE CORNER
 bench: rtl

@@ -106,10 +106,4 @@ xcpn xp xn cap_cmim w=14u l=14u  ; 0.3 pF, small so the class-AB pair restores t
 xcc outz xn cap_cmim w=21.6u l=21.6u  ; 0.7 pF
 xcmp outz xp cap_cmim w=21.6u l=21.6u  ; 0.7 pF, as xcc
 xrz out outz vssa rppd w=1u l=8u
-
-* WIRING
-xw1 in vssa cparasitic c=2f
-xw2 xp vssa cparasitic c=3f
-xw3 xn vssa cparasitic c=3f
-xw4 out vssa cparasitic c=5f
 .ends csa_amp

@@ -10,5 +10,4 @@ xinject vinj inj injb det vdump vdda vssa inj_cell
 * of the folding nodes or the tail couples nearly the same error into both inputs.
 xmhold vcsa hold ref vssa sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xchold ref vssa cap_cmim w=14.5u l=14.5u  ; 465 fF in all at typical, against 466 fF at det
-xw1 ref vssa cparasitic c=3f
 .ends csa_core

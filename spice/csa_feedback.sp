@@ -12,8 +12,4 @@ xcf in out cap_cmim w=7.5u l=7.5u  ; 84 fF, 100 fF with overlap and wiring
 * RESET
 xmrst in rst out vssa sg13_hv_nmos w=2.5u l=0.6u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u  ; settles the CSA in reset within 50 ns after a 1000-photon frame; 4 um settles better but injects 90 mV
 
-* WIRING
-xw1 in vssa cparasitic c=5f
-xw2 out vssa cparasitic c=8f
-xw3 in out cparasitic c=2f
 .ends csa_feedback

@@ -8,7 +8,4 @@ xmout drain vinj vdda vdda sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68
 * Driven make-before-break, so the mirror drain never floats.
 xmin drain inj in vssa sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xmdump drain injb vdump vssa sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-
-* WIRING
-xw1 drain vssa cparasitic c=2f
 .ends inj_cell

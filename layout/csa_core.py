@@ -1,0 +1,378 @@
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build"
+SCHEMATICS = ["spice/csa_core.sp", "spice/csa_amp.sp", "spice/csa_feedback.sp", "spice/inj_cell.sp"]
+PORTS = "det vcsa out rst hold vinj inj injb vdump ib vdda vssa".split()
+
+# LAYERS
+ACTIV, GATPOLY, CONT, NWELL, THICKOX = (1, 0), (5, 0), (6, 0), (31, 0), (44, 0)
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
+
+# RULES AND PITCHES
+GRID = 0.005
+WIRE = 0.3  # Metal3 stubs and spines, Metal4 tracks
+PAD = 0.4  # Metal2 to Metal4 landing pads, above the 0.144 um2 minimum area
+PITCH = 0.7  # tracks and spines
+MIN_APART = 0.65  # between the stubs of one row
+GAP = 2.0  # between devices of a row
+MAX_SEGMENT = 25.0  # longest rppd segment
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=layer[0], datatype=layer[1]))
+
+
+def square(cell, layer, x, y, size):
+    box(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def stack(cell, x, y, bottom, top=3):
+    """Vias from metal bottom up to metal top at one point, with a landing pad on each metal but the first."""
+    if bottom > 1:
+        square(cell, METAL[bottom], x, y, PAD)
+    for level in range(bottom, top):
+        square(cell, VIA[level], x, y, 0.19)
+        square(cell, METAL[level + 1], x, y, PAD)
+
+
+# NETLIST
+
+def spice_lines(path):
+    text = (ROOT / path).read_text()
+    lines = []
+    for raw in text.split("\n"):
+        line = raw.split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def read_subcircuits():
+    subcircuits, inside = {}, None
+    for path in SCHEMATICS:
+        for line in spice_lines(path):
+            words = line.split()
+            if words[0].lower() == ".subckt":
+                inside = words[1]
+                subcircuits[inside] = (words[2:], [])
+            elif words[0].lower() == ".ends":
+                inside = None
+            elif inside and words[0][0].lower() == "x":
+                nodes = [word for word in words[1:] if "=" not in word]
+                params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+                subcircuits[inside][1].append((words[0], nodes[:-1], nodes[-1], params))
+    return subcircuits
+
+
+def flatten(subcircuits, name="csa_core", prefix="", outer=None):
+    """Every kit device of the core, keyed by its path (xamp.xm1), on nets named as the extraction names them."""
+    ports, elements = subcircuits[name]
+    outer = outer or {port: port for port in ports}
+
+    def net(node):
+        return outer.get(node) or (prefix.replace(".", "_") + node)
+
+    devices = {}
+    for instance, nodes, model, params in elements:
+        if model in subcircuits:
+            inner = dict(zip(subcircuits[model][0], map(net, nodes)))
+            devices.update(flatten(subcircuits, model, prefix + instance + ".", inner))
+        elif model != "cparasitic":
+            devices[prefix + instance] = (model, [net(node) for node in nodes], params)
+    return devices
+
+
+def microns(text):
+    return float(text.rstrip("u"))
+
+
+# KIT PCELLS
+# Each PCell is made by its own KLayout process and cached in build/pcells, because the kit's library writes
+# its preprocessed code to one fixed temporary file.
+
+def pcell(library, name, **params):
+    key = name + "".join(f"_{k}{v}" for k, v in sorted(params.items())).replace(".", "p")
+    path = BUILD / "pcells" / f"{key}.gds"
+    if not path.exists():
+        path.parent.mkdir(parents=True, exist_ok=True)
+        words = [name, str(path), *(f"{k}={v}" for k, v in params.items())]
+        python = os.environ.get("KLAYOUT_PYTHON") or os.environ.get("PYTHON_EXE")
+        if python:
+            command = [python, str(ROOT / "layout" / "pcell.py"), *words]
+        else:
+            command = ["klayout", "-b", "-r", str(ROOT / "layout" / "pcell.py"), "-rd", "spec=" + " ".join(words)]
+        subprocess.run(command, check=True, stdout=subprocess.DEVNULL)
+    found = [cell for cell in library.cells if cell.name == key]
+    if found:
+        return found[0]
+    cell = gdstk.read_gds(str(path)).cells[0]
+    library.add(cell)
+    return cell
+
+
+def shapes_on(cell, layer):
+    boxes = []
+    for polygon in cell.polygons:
+        if (polygon.layer, polygon.datatype) == layer:
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            boxes.append((round(x0, 3), round(y0, 3), round(x1, 3), round(y1, 3)))
+    return sorted(set(boxes))
+
+
+class Device:
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name.replace(".", "_"))
+        self.terminals = []  # (net, x, y), each a Metal3 pad that a stub leaves upwards
+
+    def bbox(self):
+        (x0, y0), (x1, y1) = self.cell.bounding_box()
+        return x0, y0, x1, y1
+
+
+# MOS WITH TAP, GATE BAR AND SOURCE AND DRAIN BARS
+
+def mos(library, name, model, nets, w, l, ng):
+    drain, gate, source, body = nets
+    kind = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "sg13_hv_nmos": "nmosHV"}[model]
+    device = Device(name)
+    core = pcell(library, kind, w=f"{w:g}u", l=f"{l:g}u", ng=ng)
+    device.cell.add(gdstk.Reference(core))
+    width = max(x1 for _, _, x1, _ in shapes_on(core, ACTIV))
+    height = w / ng
+    stripes = [s for s in shapes_on(core, METAL[1]) if s[1] <= 0.001]
+    fingers = shapes_on(core, GATPOLY)
+
+    # terminals apart by MIN_APART even at L = 0.13 um
+    levels = [height / 2, height / 2] if ng == 1 else [0.25 * height, 0.75 * height]
+    reach = [(stripes[0][0] + stripes[0][2]) / 2, (stripes[1][0] + stripes[1][2]) / 2]
+    if reach[1] - reach[0] < MIN_APART + 0.1:
+        levels, reach[1] = [0.3 * height, 0.7 * height], reach[0] + MIN_APART + 0.1
+
+    # gate bar
+    left, right = fingers[0][0], fingers[-1][2]
+    if right - left < 0.3:
+        left, right = (left + right) / 2 - 0.15, (left + right) / 2 + 0.15
+    box(device.cell, GATPOLY, left, height + 0.1, right, height + 0.56)
+    for x0, _, x1, _ in fingers:
+        centre = max(left + 0.15, min(right - 0.15, (x0 + x1) / 2))
+        square(device.cell, CONT, centre, height + 0.37, 0.16)
+    gate_x = max(width + 0.6, reach[1] + MIN_APART + 0.1)
+    box(device.cell, METAL[1], left, height + 0.22, gate_x + 0.2, height + 0.52)
+    stack(device.cell, gate_x, height + 0.37, 1)
+    device.terminals.append((gate, gate_x, height + 0.37))
+
+    # sources and drains
+    for side, (net, level) in enumerate(zip((source, drain), levels)):
+        own = stripes[side::2]
+        for x0, _, x1, _ in own:
+            centre = (x0 + x1) / 2
+            square(device.cell, METAL[1], centre, level, 0.29)
+            square(device.cell, VIA[1], centre, level, 0.19)
+        first = (own[0][0] + own[0][2]) / 2
+        last = max((own[-1][0] + own[-1][2]) / 2, reach[side])
+        box(device.cell, METAL[2], first - 0.2, level - 0.2, last + 0.2, level + 0.2)
+        stack(device.cell, reach[side], level, 2)
+        device.terminals.append((net, reach[side], level))
+
+    # tap
+    tap_height = max(0.78, height)
+    if kind == "pmos":
+        tap = pcell(library, "ntap1", w="1u", l=f"{tap_height:g}u")
+        tap_x = -1.9
+        box(device.cell, NWELL, tap_x - 0.24, -0.31, width + 0.31, max(height, tap_height) + 0.31)
+    else:
+        tap = pcell(library, "ptap1", w="0.78u", l=f"{tap_height:g}u")
+        tap_x = -1.68 if kind == "nmos" else -2.0
+    device.cell.add(gdstk.Reference(tap, (tap_x, 0)))
+    tap_width = max(x1 for _, _, x1, _ in shapes_on(tap, ACTIV))
+    tap_centre = tap_x + tap_width / 2
+    stack(device.cell, tap_centre, tap_height / 2, 1)
+    device.terminals.append((body, tap_centre, tap_height / 2))
+    if kind == "nmosHV":
+        box(device.cell, THICKOX, -0.27, -0.52, width + 0.27, height + 0.9)
+    return device
+
+
+# RPPD AS SERIES SEGMENTS
+
+def resistor(library, name, nets, w, l):
+    count = 2 * math.ceil(l / MAX_SEGMENT / 2)
+    length = round(l / count, 2)
+    segment = pcell(library, "rppd", w=f"{w:g}u", l=f"{length:g}u")
+    device, pitch = Device(name), w + 1.0
+    for n in range(count):
+        device.cell.add(gdstk.Reference(segment, (n * pitch, 0)))
+    for n in range(count - 1):
+        y0, y1 = (length + 0.13, length + 0.43) if n % 2 == 0 else (-0.43, -0.13)
+        box(device.cell, METAL[1], n * pitch + 0.02, y0, (n + 1) * pitch + w - 0.02, y1)
+    for net, x in zip(nets[:2], (w / 2, (count - 1) * pitch + w / 2)):
+        stack(device.cell, x, -0.28, 1)
+        device.terminals.append((net, x, -0.28))
+    return device
+
+
+# CAP_CMIM WITH BOTH PLATES BROUGHT DOWN BELOW ITS LOWER EDGE
+
+def capacitor(library, name, nets, w, l):
+    top, bottom = nets[:2]
+    device = Device(name)
+    device.cell.add(gdstk.Reference(pcell(library, "cmim", w=f"{w:g}u", l=f"{l:g}u")))
+    bottom_x, top_x = 0.6, max(w - 1.2, 3.0)
+    box(device.cell, METAL[5], bottom_x - 0.3, -1.6, bottom_x + 0.3, -0.3)
+    stack(device.cell, bottom_x, -1.2, 3, 5)
+    device.terminals.append((bottom, bottom_x, -1.2))
+    # The PCell's top metal is inset on some sizes, so one rectangle replaces it, as the 7.5 um cell draws it.
+    box(device.cell, METAL[6], -0.03, -3.85, w + 0.03, l + 0.03)
+    square(device.cell, VIA[5], top_x, -3.0, 0.42)
+    square(device.cell, METAL[5], top_x, -3.0, 0.62)
+    stack(device.cell, top_x, -3.0, 3, 5)
+    device.terminals.append((top, top_x, -3.0))
+    return device
+
+
+def build(devices, library, name, split):
+    model, nets, params = devices[name]
+    if model.startswith("sg13_"):
+        w, l, ng = microns(params["w"]), microns(params["l"]), int(params.get("ng", 1))
+        if split:
+            w, ng = w / 2, ng // 2
+        if name.endswith("dummy"):
+            nets = [nets[3]] * 4
+            w, ng = w / ng, 1
+        return mos(library, name, model, nets, w, l, ng)
+    if model == "rppd":
+        return resistor(library, name, nets, microns(params["w"]), microns(params["l"]))
+    if model == "cap_cmim":
+        return capacitor(library, name, nets, microns(params["w"]), microns(params["l"]))
+    raise SystemExit(f"{name}: no drawing for {model}")
+
+
+# FLOORPLAN
+# Rows from the bottom up. The input pair is split into halves in ABBA order between dummies, and each
+# half is drawn as its own device, which LVS merges back.
+
+ROWS = [
+    ["xamp.xmt", "xamp.xmb0", "xamp.xmb1", "xamp.xmb1c", "xamp.xmb2", "xamp.xmcb", "xamp.xmcbm", "xamp.xmcn",
+     "xamp.xmkd", "xamp.xmron", "xamp.xmran", "xamp.xmabn"],
+    ["xamp.xmn1", "xamp.xmn2", "xamp.xmnc1", "xamp.xmnc2", "xamp.xmon", "xfeedback.xmfb", "xfeedback.xcf"],
+    ["xchold", "xamp.xm1.dummy", "xamp.xm1.a", "xamp.xm2.a", "xamp.xm2.b", "xamp.xm1.b", "xamp.xm2.dummy",
+     "xamp.xmk1", "xamp.xmk2", "xmhold", "xinject.xmin", "xinject.xmdump", "xfeedback.xmrst"],
+    ["xamp.xrs1", "xamp.xmp1", "xamp.xmcl1", "xamp.xmcl2", "xamp.xmp2", "xamp.xrs2"],
+    ["xamp.xmpc1", "xamp.xmpc2", "xamp.xmabp", "xamp.xmrop", "xamp.xmrap", "xamp.xmop", "xinject.xmout"],
+    ["xamp.xmpd", "xamp.xmb3", "xamp.xmb4", "xamp.xmb5", "xamp.xmb5c", "xamp.xmb6", "xamp.xmb7"],
+    ["xamp.xrpd", "xamp.xrb3", "xamp.xrb4", "xamp.xrb5", "xamp.xrb6", "xamp.xrb7", "xamp.xrz", "xamp.xrcp"],
+    ["xamp.xrk", "xamp.xrckf", "xamp.xcpn", "xamp.xccn"],
+    ["xamp.xcc", "xamp.xcmp", "xamp.xccp"],
+    ["xamp.xcpb", "xamp.xcck"],
+]
+
+
+def expand(devices):
+    for pair in ("xamp.xm1", "xamp.xm2"):
+        for half in ("a", "b", "dummy"):
+            devices[f"{pair}.{half}"] = devices[pair]
+        del devices[pair]
+    return devices
+
+
+def place(library, devices):
+    """Device cells in rows, and each row's terminals in core coordinates."""
+    drawn, rows = {}, []
+    placed = {name for row in ROWS for name in row}
+    if missing := set(devices) - placed:
+        raise SystemExit(f"devices with no place: {sorted(missing)}")
+    for row in ROWS:
+        built = [(name, build(devices, library, name, name.endswith((".a", ".b")))) for name in row]
+        rows.append(built)
+        drawn.update(built)
+    return drawn, rows
+
+
+def route(top, rows):
+    """Metal3 stubs up from every terminal to a Metal4 track of its net in the channel above the row, and one
+    Metal3 spine left of the rows for every net that spans rows or is a port."""
+    rows_of = {}
+    for n, row in enumerate(rows):
+        for _, device in row:
+            for net, *_ in device.terminals:
+                rows_of.setdefault(net, set()).add(n)
+    spined = sorted(net for net, found in rows_of.items() if len(found) > 1 or net in PORTS)
+    spined = sorted(spined, key=lambda net: (net not in PORTS, PORTS.index(net) if net in PORTS else 0, net))
+    spine_x = {net: -(k + 1) * PITCH for k, net in enumerate(spined)}
+    start = 2.0
+    y, tracks = 0.0, {}
+    for row in rows:
+        x, found = start, []
+        base = y
+        for _, device in row:
+            x0, y0, x1, y1 = device.bbox()
+            offset = (x - x0, base - y0)
+            top.add(gdstk.Reference(device.cell, offset))
+            found += [(net, tx + offset[0], ty + offset[1]) for net, tx, ty in device.terminals]
+            x += x1 - x0 + GAP
+            y = max(y, base + y1 - y0)
+        found.sort(key=lambda terminal: terminal[1])
+        for (_, a, _), (_, b, _) in zip(found, found[1:]):
+            if b - a < MIN_APART - 1e-6:
+                raise SystemExit(f"terminals at x = {a:.3f} and {b:.3f} are too close for their stubs")
+        nets = sorted({net for net, *_ in found}, key=lambda net: min(tx for n, tx, _ in found if n == net))
+        channel = y + 1.2
+        for k, net in enumerate(nets):
+            level = channel + k * PITCH
+            xs = [tx for n, tx, _ in found if n == net]
+            left = spine_x[net] if net in spine_x else min(xs)
+            box(top, METAL[4], left - PAD / 2, level - WIRE / 2, max(xs) + PAD / 2, level + WIRE / 2)
+            for tx, ty in [(tx, ty) for n, tx, ty in found if n == net]:
+                box(top, METAL[3], tx - WIRE / 2, ty, tx + WIRE / 2, level)
+                stack(top, tx, level, 3, 4)
+            if net in spine_x:
+                stack(top, spine_x[net], level, 3, 4)
+                tracks.setdefault(net, []).append(level)
+        y = channel + len(nets) * PITCH + 1.0
+    for net, x in spine_x.items():
+        levels = tracks[net]
+        box(top, METAL[3], x - WIRE / 2, min(levels) - PAD / 2, x + WIRE / 2, max(levels) + PAD / 2)
+        if net in PORTS:
+            level = min(levels)
+            square(top, (30, 2), x, level, PAD)
+            top.add(gdstk.Label(net, (x, level), layer=30, texttype=25))
+    missing = [port for port in PORTS if port not in spine_x]
+    if missing:
+        raise SystemExit(f"ports with no device: {missing}")
+
+
+def main():
+    out = Path(sys.argv[1] if len(sys.argv) > 1 else BUILD / "gds" / "csa_core.gds")
+    library = gdstk.Library("csa_core", unit=1e-6, precision=1e-9)
+    devices = expand(flatten(read_subcircuits()))
+    drawn, rows = place(library, devices)
+    top = gdstk.Cell("csa_core")
+    route(top, rows)
+    for device in drawn.values():
+        library.add(device.cell)
+    library.add(top)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(out))
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print(f"{out}: {x1 - x0:.1f} x {y1 - y0:.1f} um, {len(drawn)} devices")
+
+
+if __name__ == "__main__":
+    main()
