@@ -269,17 +269,18 @@ def build(devices, library, name, split):
 # half is drawn as its own device, which LVS merges back.
 
 ROWS = [
-    ["xamp.xmt", "xamp.xmb0", "xamp.xmb1", "xamp.xmb1c", "xamp.xmb2", "xamp.xmcb", "xamp.xmcbm", "xamp.xmcn",
-     "xamp.xmkd", "xamp.xmron", "xamp.xmran", "xamp.xmabn"],
-    ["xamp.xmn1", "xamp.xmn2", "xamp.xmnc1", "xamp.xmnc2", "xamp.xmon", "xfeedback.xmfb", "xfeedback.xcf"],
-    ["xchold", "xamp.xm1.dummy", "xamp.xm1.a", "xamp.xm2.a", "xamp.xm2.b", "xamp.xm1.b", "xamp.xm2.dummy",
-     "xamp.xmk1", "xamp.xmk2", "xmhold", "xinject.xmin", "xinject.xmdump", "xfeedback.xmrst"],
-    ["xamp.xrs1", "xamp.xmp1", "xamp.xmcl1", "xamp.xmcl2", "xamp.xmp2", "xamp.xrs2"],
-    ["xamp.xmpc1", "xamp.xmpc2", "xamp.xmabp", "xamp.xmrop", "xamp.xmrap", "xamp.xmop", "xinject.xmout"],
+    ["xamp.xcc", "xamp.xcmp", "xamp.xcpn"],
+    ["xamp.xmnc2", "xamp.xmabn", "xamp.xmon", "xamp.xrz", "xamp.xmnc1", "xamp.xmn1", "xamp.xmn2", "xamp.xmran",
+     "xamp.xmron"],
+    ["xamp.xmpc1", "xamp.xmpc2", "xamp.xmabp", "xamp.xmop", "xamp.xmrap", "xamp.xmrop"],
+    ["xinject.xmdump", "xinject.xmin", "xfeedback.xmrst", "xfeedback.xcf", "xfeedback.xmfb", "xamp.xmk1", "xamp.xmk2",
+     "xamp.xm1.dummy", "xamp.xm1.a", "xamp.xm2.a", "xamp.xm2.b", "xamp.xm1.b", "xamp.xm2.dummy", "xchold", "xmhold"],
+    ["xamp.xrs1", "xamp.xmp1", "xamp.xmcl1", "xamp.xmcl2", "xamp.xmp2", "xamp.xrs2", "xamp.xmt"],
+    ["xamp.xmb0", "xamp.xmb1", "xamp.xmb1c", "xamp.xmb2", "xamp.xmcb", "xamp.xmcbm", "xamp.xmcn", "xamp.xmkd",
+     "xinject.xmout"],
     ["xamp.xmpd", "xamp.xmb3", "xamp.xmb4", "xamp.xmb5", "xamp.xmb5c", "xamp.xmb6", "xamp.xmb7"],
-    ["xamp.xrpd", "xamp.xrb3", "xamp.xrb4", "xamp.xrb5", "xamp.xrb6", "xamp.xrb7", "xamp.xrz", "xamp.xrcp"],
-    ["xamp.xrk", "xamp.xrckf", "xamp.xcpn", "xamp.xccn"],
-    ["xamp.xcc", "xamp.xcmp", "xamp.xccp"],
+    ["xamp.xrpd", "xamp.xrb3", "xamp.xrb4", "xamp.xrb5", "xamp.xrb6", "xamp.xrb7", "xamp.xrcp"],
+    ["xamp.xrk", "xamp.xrckf", "xamp.xccn", "xamp.xccp"],
     ["xamp.xcpb", "xamp.xcck"],
 ]
 
@@ -305,6 +306,34 @@ def place(library, devices):
     return drawn, rows
 
 
+# The input node has the ground track beside it, and the output is kept away from both inputs. The nodes of the
+# signal path get an empty track or spine on each side, which halves their coupling to long neighbours.
+FIRST, LAST = ["det", "vssa", "ref"], ["out"]
+SIGNAL = {"det", "ref", "out", "xamp_f1", "xamp_f2", "xamp_xp", "xamp_xn", "xamp_c1", "xamp_c2", "xamp_tail",
+          "xamp_outz"}
+
+
+def order(net, x=0.0):
+    if net in FIRST:
+        return (0, FIRST.index(net), x)
+    return (2 if net in LAST else 1, 0, x)
+
+
+def label(top, net, x, y):
+    square(top, (30, 2), x, y, PAD)
+    top.add(gdstk.Label(net, (x, y), layer=30, texttype=25))
+
+
+def slots(nets):
+    """Track or spine numbers from 1, leaving one free beside every signal node."""
+    found, slot, previous = [], 0, False
+    for net in nets:
+        slot += 2 if (net in SIGNAL or previous) and found else 1
+        found.append(slot)
+        previous = net in SIGNAL
+    return found
+
+
 def route(top, rows):
     """Metal3 stubs up from every terminal to a Metal4 track of its net in the channel above the row, and one
     Metal3 spine left of the rows for every net that spans rows or is a port."""
@@ -313,9 +342,8 @@ def route(top, rows):
         for _, device in row:
             for net, *_ in device.terminals:
                 rows_of.setdefault(net, set()).add(n)
-    spined = sorted(net for net, found in rows_of.items() if len(found) > 1 or net in PORTS)
-    spined = sorted(spined, key=lambda net: (net not in PORTS, PORTS.index(net) if net in PORTS else 0, net))
-    spine_x = {net: -(k + 1) * PITCH for k, net in enumerate(spined)}
+    spined = sorted((net for net, found in rows_of.items() if len(found) > 1), key=order)
+    spine_x = dict(zip(spined, [-PITCH * slot for slot in slots(spined)]))
     start = 2.0
     y, tracks = 0.0, {}
     for row in rows:
@@ -332,10 +360,10 @@ def route(top, rows):
         for (_, a, _), (_, b, _) in zip(found, found[1:]):
             if b - a < MIN_APART - 1e-6:
                 raise SystemExit(f"terminals at x = {a:.3f} and {b:.3f} are too close for their stubs")
-        nets = sorted({net for net, *_ in found}, key=lambda net: min(tx for n, tx, _ in found if n == net))
+        nets = sorted({net for net, *_ in found}, key=lambda net: order(net, min(tx for n, tx, _ in found if n == net)))
         channel = y + 1.2
-        for k, net in enumerate(nets):
-            level = channel + k * PITCH
+        for net, slot in zip(nets, slots(nets)):
+            level = channel + (slot - 1) * PITCH
             xs = [tx for n, tx, _ in found if n == net]
             left = spine_x[net] if net in spine_x else min(xs)
             box(top, METAL[4], left - PAD / 2, level - WIRE / 2, max(xs) + PAD / 2, level + WIRE / 2)
@@ -345,17 +373,16 @@ def route(top, rows):
             if net in spine_x:
                 stack(top, spine_x[net], level, 3, 4)
                 tracks.setdefault(net, []).append(level)
-        y = channel + len(nets) * PITCH + 1.0
+            elif net in PORTS:
+                label(top, net, left, level)
+        y = level + 1.0 + PITCH
     for net, x in spine_x.items():
         levels = tracks[net]
         box(top, METAL[3], x - WIRE / 2, min(levels) - PAD / 2, x + WIRE / 2, max(levels) + PAD / 2)
         if net in PORTS:
-            level = min(levels)
-            square(top, (30, 2), x, level, PAD)
-            top.add(gdstk.Label(net, (x, level), layer=30, texttype=25))
-    missing = [port for port in PORTS if port not in spine_x]
-    if missing:
-        raise SystemExit(f"ports with no device: {missing}")
+            label(top, net, x, min(levels))
+    if missing := set(PORTS) - set(rows_of):
+        raise SystemExit(f"ports with no device: {sorted(missing)}")
 
 
 def main():
