@@ -228,26 +228,38 @@ def resistor(library, name, nets, w, l):
     return device
 
 
-# CAP_CMIM WITH BOTH PLATES BROUGHT DOWN BELOW ITS LOWER EDGE
+# CAP_CMIM
 
-def capacitor(library, name, nets, w, l):
+def capacitor(library, name, nets, w, l, levels=None):
+    """Both plates come out above the upper edge, so that no stub runs under a plate, or, given two levels, out of
+    the left edge on Metal4."""
     top, bottom = nets[:2]
     device = Device(name)
     device.cell.add(gdstk.Reference(pcell(library, "cmim", w=f"{w:g}u", l=f"{l:g}u")))
+    if levels:
+        bottom_y, top_y = levels
+        box(device.cell, METAL[5], -1.6, bottom_y - 0.3, -0.3, bottom_y + 0.3)
+        stack(device.cell, -1.2, bottom_y, 4, 5)
+        box(device.cell, METAL[6], -3.85, -0.03, w + 0.03, l + 0.03)
+        square(device.cell, VIA[5], -3.0, top_y, 0.42)
+        square(device.cell, METAL[5], -3.0, top_y, 0.62)
+        stack(device.cell, -3.0, top_y, 4, 5)
+        device.terminals += [(bottom, -1.2, bottom_y), (top, -3.0, top_y)]
+        return device
     bottom_x, top_x = 0.6, max(w - 1.2, 3.0)
-    box(device.cell, METAL[5], bottom_x - 0.3, -1.6, bottom_x + 0.3, -0.3)
-    stack(device.cell, bottom_x, -1.2, 3, 5)
-    device.terminals.append((bottom, bottom_x, -1.2))
+    box(device.cell, METAL[5], bottom_x - 0.3, l + 0.3, bottom_x + 0.3, l + 1.6)
+    stack(device.cell, bottom_x, l + 1.2, 3, 5)
+    device.terminals.append((bottom, bottom_x, l + 1.2))
     # The PCell's top metal is inset on some sizes, so one rectangle replaces it, as the 7.5 um cell draws it.
-    box(device.cell, METAL[6], -0.03, -3.85, w + 0.03, l + 0.03)
-    square(device.cell, VIA[5], top_x, -3.0, 0.42)
-    square(device.cell, METAL[5], top_x, -3.0, 0.62)
-    stack(device.cell, top_x, -3.0, 3, 5)
-    device.terminals.append((top, top_x, -3.0))
+    box(device.cell, METAL[6], -0.03, -0.03, w + 0.03, l + 3.85)
+    square(device.cell, VIA[5], top_x, l + 3.0, 0.42)
+    square(device.cell, METAL[5], top_x, l + 3.0, 0.62)
+    stack(device.cell, top_x, l + 3.0, 3, 5)
+    device.terminals.append((top, top_x, l + 3.0))
     return device
 
 
-def build(devices, library, name, split):
+def build(devices, library, name, split=False, levels=None):
     model, nets, params = devices[name]
     if model.startswith("sg13_"):
         w, l, ng = microns(params["w"]), microns(params["l"]), int(params.get("ng", 1))
@@ -260,7 +272,7 @@ def build(devices, library, name, split):
     if model == "rppd":
         return resistor(library, name, nets, microns(params["w"]), microns(params["l"]))
     if model == "cap_cmim":
-        return capacitor(library, name, nets, microns(params["w"]), microns(params["l"]))
+        return capacitor(library, name, nets, microns(params["w"]), microns(params["l"]), levels)
     raise SystemExit(f"{name}: no drawing for {model}")
 
 
@@ -269,20 +281,24 @@ def build(devices, library, name, split):
 # half is drawn as its own device, which LVS merges back.
 
 ROWS = [
-    ["xamp.xcc", "xamp.xcmp", "xamp.xcpn"],
-    ["xamp.xmnc2", "xamp.xmabn", "xamp.xmon", "xamp.xrz", "xamp.xmnc1", "xamp.xmn1", "xamp.xmn2", "xamp.xmran",
-     "xamp.xmron"],
-    ["xamp.xmpc1", "xamp.xmpc2", "xamp.xmabp", "xamp.xmop", "xamp.xmrap", "xamp.xmrop"],
-    ["xinject.xmdump", "xinject.xmin", "xfeedback.xmrst", "xfeedback.xcf", "xfeedback.xmfb", "xamp.xmk1", "xamp.xmk2",
+    ["xamp.xmon", "xamp.xrz", "xamp.xmnc2", "xamp.xmabn", "xamp.xcpn", "xamp.xcc", "xamp.xcmp", "xamp.xmnc1",
+     "xamp.xmn1", "xamp.xmn2", "xamp.xmran", "xamp.xmron"],
+    ["xamp.xmop", "xamp.xmabp", "xamp.xmpc2", "xamp.xmpc1", "xamp.xmrap", "xamp.xmrop", "xamp.xccp", "xamp.xccn"],
+    ["xfeedback.xmrst", "xfeedback.xcf", "xfeedback.xmfb", "xamp.xmk1", "xamp.xmk2", "xinject.xmdump", "xinject.xmin",
      "xamp.xm1.dummy", "xamp.xm1.a", "xamp.xm2.a", "xamp.xm2.b", "xamp.xm1.b", "xamp.xm2.dummy", "xchold", "xmhold"],
     ["xamp.xrs1", "xamp.xmp1", "xamp.xmcl1", "xamp.xmcl2", "xamp.xmp2", "xamp.xrs2", "xamp.xmt"],
     ["xamp.xmb0", "xamp.xmb1", "xamp.xmb1c", "xamp.xmb2", "xamp.xmcb", "xamp.xmcbm", "xamp.xmcn", "xamp.xmkd",
-     "xinject.xmout"],
-    ["xamp.xmpd", "xamp.xmb3", "xamp.xmb4", "xamp.xmb5", "xamp.xmb5c", "xamp.xmb6", "xamp.xmb7"],
-    ["xamp.xrpd", "xamp.xrb3", "xamp.xrb4", "xamp.xrb5", "xamp.xrb6", "xamp.xrb7", "xamp.xrcp"],
-    ["xamp.xrk", "xamp.xrckf", "xamp.xccn", "xamp.xccp"],
-    ["xamp.xcpb", "xamp.xcck"],
+     "xinject.xmout", "xamp.xmpd", "xamp.xmb3", "xamp.xmb4", "xamp.xmb5", "xamp.xmb5c", "xamp.xmb6", "xamp.xmb7"],
+    ["xamp.xrpd", "xamp.xrb3", "xamp.xrb4", "xamp.xrb5", "xamp.xrb6", "xamp.xrb7", "xamp.xrcp", "xamp.xrk",
+     "xamp.xrckf"],
 ]
+
+# The two bias capacitors sit over the bias rows, with their quiet plates (vdda, vssa) facing the devices. Each
+# is given its row, its x and the levels of its two plate wires, which must fall in that row's band.
+ABOVE = {
+    "xamp.xcpb": (4, 6.0, (1.0, 3.0)),
+    "xamp.xcck": (4, 64.0, (5.0, 7.0)),
+}
 
 
 def expand(devices):
@@ -296,14 +312,16 @@ def expand(devices):
 def place(library, devices):
     """Device cells in rows, and each row's terminals in core coordinates."""
     drawn, rows = {}, []
-    placed = {name for row in ROWS for name in row}
+    placed = {name for row in ROWS for name in row} | set(ABOVE)
     if missing := set(devices) - placed:
         raise SystemExit(f"devices with no place: {sorted(missing)}")
     for row in ROWS:
         built = [(name, build(devices, library, name, name.endswith((".a", ".b")))) for name in row]
         rows.append(built)
         drawn.update(built)
-    return drawn, rows
+    above = [(name, build(devices, library, name, levels=levels), spot) for name, (*spot, levels) in ABOVE.items()]
+    drawn.update((name, device) for name, device, _ in above)
+    return drawn, rows, above
 
 
 # The input node has the ground track beside it, and the output is kept away from both inputs. The nodes of the
@@ -334,7 +352,7 @@ def slots(nets):
     return found
 
 
-def route(top, rows):
+def route(top, rows, above):
     """Metal3 stubs up from every terminal to a Metal4 track of its net in the channel above the row, and one
     Metal3 spine left of the rows for every net that spans rows or is a port."""
     rows_of = {}
@@ -342,20 +360,25 @@ def route(top, rows):
         for _, device in row:
             for net, *_ in device.terminals:
                 rows_of.setdefault(net, set()).add(n)
-    spined = sorted((net for net, found in rows_of.items() if len(found) > 1), key=order)
+    for _, device, _ in above:
+        for net, *_ in device.terminals:
+            rows_of.setdefault(net, set()).add(-1)
+    spined = sorted((net for net, found in rows_of.items() if len(found) > 1), key=lambda net: (net not in SIGNAL, order(net)))
     spine_x = dict(zip(spined, [-PITCH * slot for slot in slots(spined)]))
     start = 2.0
-    y, tracks = 0.0, {}
+    y, tracks, bases = 0.0, {}, []
     for row in rows:
+        # devices hang from the top of the row, which keeps their stubs short
         x, found = start, []
         base = y
+        bases.append(base)
+        y = base + max(device.bbox()[3] - device.bbox()[1] for _, device in row)
         for _, device in row:
             x0, y0, x1, y1 = device.bbox()
-            offset = (x - x0, base - y0)
+            offset = (x - x0, y - y1)
             top.add(gdstk.Reference(device.cell, offset))
             found += [(net, tx + offset[0], ty + offset[1]) for net, tx, ty in device.terminals]
             x += x1 - x0 + GAP
-            y = max(y, base + y1 - y0)
         found.sort(key=lambda terminal: terminal[1])
         for (_, a, _), (_, b, _) in zip(found, found[1:]):
             if b - a < MIN_APART - 1e-6:
@@ -376,6 +399,16 @@ def route(top, rows):
             elif net in PORTS:
                 label(top, net, left, level)
         y = level + 1.0 + PITCH
+    # capacitors over the bias rows, wired on Metal4 across a row band to their spines
+    for _, device, (row, x) in above:
+        offset = (x, bases[row])
+        top.add(gdstk.Reference(device.cell, offset))
+        for net, tx, ty in device.terminals:
+            level = ty + offset[1]
+            box(top, METAL[4], spine_x[net] - PAD / 2, level - WIRE / 2, tx + offset[0], level + WIRE / 2)
+            stack(top, spine_x[net], level, 3, 4)
+            tracks[net].append(level)
+
     for net, x in spine_x.items():
         levels = tracks[net]
         box(top, METAL[3], x - WIRE / 2, min(levels) - PAD / 2, x + WIRE / 2, max(levels) + PAD / 2)
@@ -389,9 +422,9 @@ def main():
     out = Path(sys.argv[1] if len(sys.argv) > 1 else BUILD / "gds" / "csa_core.gds")
     library = gdstk.Library("csa_core", unit=1e-6, precision=1e-9)
     devices = expand(flatten(read_subcircuits()))
-    drawn, rows = place(library, devices)
+    drawn, rows, above = place(library, devices)
     top = gdstk.Cell("csa_core")
-    route(top, rows)
+    route(top, rows, above)
     for device in drawn.values():
         library.add(device.cell)
     library.add(top)
