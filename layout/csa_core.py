@@ -1,6 +1,5 @@
 import math
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -325,7 +324,7 @@ def place(library, devices):
 
 
 # The input node has the ground track beside it, and the output is kept away from both inputs. The nodes of the
-# signal path get an empty track or spine on each side, which halves their coupling to long neighbours.
+# signal path get an empty track or spine on each side, which lowers their coupling to long neighbours.
 FIRST, LAST = ["det", "vssa", "ref"], ["out"]
 SIGNAL = {"det", "ref", "out", "xamp_f1", "xamp_f2", "xamp_xp", "xamp_xn", "xamp_c1", "xamp_c2", "xamp_tail",
           "xamp_outz"}
