@@ -283,8 +283,8 @@ ROWS = [
     ["xamp.xmon", "xamp.xrz", "xamp.xmnc2", "xamp.xmabn", "xamp.xcpn", "xamp.xcc", "xamp.xcmp", "xamp.xmnc1",
      "xamp.xmn1", "xamp.xmn2", "xamp.xmran", "xamp.xmron"],
     ["xamp.xmop", "xamp.xmabp", "xamp.xmpc2", "xamp.xmpc1", "xamp.xmrap", "xamp.xmrop", "xamp.xccp", "xamp.xccn"],
-    ["xfeedback.xmrst", "xfeedback.xcf", "xfeedback.xmfb", "xamp.xmk1", "xamp.xmk2", "xinject.xmdump", "xinject.xmin",
-     "xamp.xm1.dummy", "xamp.xm1.a", "xamp.xm2.a", "xamp.xm2.b", "xamp.xm1.b", "xamp.xm2.dummy", "xchold", "xmhold"],
+    ["xfeedback.xmrst", "xfeedback.xcf", "xfeedback.xmfb", "xamp.xmk1", "xamp.xmk2", "xamp.xm1.dummy", "xamp.xm1.a",
+     "xamp.xm2.a", "xamp.xm2.b", "xamp.xm1.b", "xamp.xm2.dummy", "xinject.xmin", "xinject.xmdump", "xchold", "xmhold"],
     ["xamp.xrs1", "xamp.xmp1", "xamp.xmcl1", "xamp.xmcl2", "xamp.xmp2", "xamp.xrs2", "xamp.xmt"],
     ["xamp.xmb0", "xamp.xmb1", "xamp.xmb1c", "xamp.xmb2", "xamp.xmcb", "xamp.xmcbm", "xamp.xmcn", "xamp.xmkd",
      "xinject.xmout", "xamp.xmpd", "xamp.xmb3", "xamp.xmb4", "xamp.xmb5", "xamp.xmb5c", "xamp.xmb6", "xamp.xmb7"],
@@ -327,7 +327,7 @@ def place(library, devices):
 # signal path get an empty track or spine on each side, which lowers their coupling to long neighbours.
 FIRST, LAST = ["det", "vssa", "ref"], ["out"]
 SIGNAL = {"det", "ref", "out", "xamp_f1", "xamp_f2", "xamp_xp", "xamp_xn", "xamp_c1", "xamp_c2", "xamp_tail",
-          "xamp_outz"}
+          "xamp_outz", "xamp_d1", "xamp_n1", "xamp_n2"}
 
 
 def order(net, x=0.0):
@@ -336,9 +336,10 @@ def order(net, x=0.0):
     return (2 if net in LAST else 1, 0, x)
 
 
-def label(top, net, x, y):
-    square(top, (30, 2), x, y, PAD)
-    top.add(gdstk.Label(net, (x, y), layer=30, texttype=25))
+def label(top, net, x, y, metal=3):
+    number = METAL[metal][0]
+    square(top, (number, 2), x, y, PAD)
+    top.add(gdstk.Label(net, (x, y), layer=number, texttype=25))
 
 
 def slots(nets):
@@ -351,9 +352,29 @@ def slots(nets):
     return found
 
 
+def spine_places(nets, rows_of, terminals, blocked):
+    """A Metal5 spine for each signal node that spans rows, at the mean of its terminals but clear of the
+    capacitors in the rows that it crosses and of the other spines."""
+    places = {}
+    for net in nets:
+        xs = [x for n, x, _ in terminals if n == net]
+        wanted = snap(sum(xs) / len(xs))
+        crossed = range(min(rows_of[net]) + 1, max(rows_of[net]) + 1)
+        keep_out = [(x0 - 1.0, x1 + 1.0) for row in crossed for x0, x1 in blocked[row]]
+        keep_out += [(x - 2 * PITCH, x + 2 * PITCH) for x in places.values()]
+        keep_out += [(x - MIN_APART - 0.05, x + MIN_APART + 0.05) for x in xs]  # no notch between pads on a track
+        for step in range(2000):
+            x = wanted + (step + 1) // 2 * GRID * 20 * (1 if step % 2 else -1)
+            if x > 1.0 and not any(a < x < b for a, b in keep_out):
+                places[net] = x
+                break
+    return places
+
+
 def route(top, rows, above):
-    """Metal3 stubs up from every terminal to a Metal4 track of its net in the channel above the row, and one
-    Metal3 spine left of the rows for every net that spans rows or is a port."""
+    """Metal3 stubs up from every terminal to a Metal4 track of its net in the channel above the row. A net that
+    spans rows has a Metal5 spine among its devices if it is a signal node, and a Metal3 spine left of the rows
+    otherwise."""
     rows_of = {}
     for n, row in enumerate(rows):
         for _, device in row:
@@ -362,42 +383,57 @@ def route(top, rows, above):
     for _, device, _ in above:
         for net, *_ in device.terminals:
             rows_of.setdefault(net, set()).add(-1)
-    spined = sorted((net for net, found in rows_of.items() if len(found) > 1), key=lambda net: (net not in SIGNAL, order(net)))
+    spanning = [net for net, found in rows_of.items() if len(found) > 1]
+    spined = sorted((net for net in spanning if net not in SIGNAL), key=order)
     spine_x = dict(zip(spined, [-PITCH * slot for slot in slots(spined)]))
+
+    # placement, and the levels of every channel
     start = 2.0
-    y, tracks, bases = 0.0, {}, []
+    y, bases, channels, terminals, blocked = 0.0, [], [], [], []
     for row in rows:
         # devices hang from the top of the row, which keeps their stubs short
-        x, found = start, []
+        x, found, capacitors = start, [], []
         base = y
         bases.append(base)
         y = base + max(device.bbox()[3] - device.bbox()[1] for _, device in row)
-        for _, device in row:
+        for name, device in row:
             x0, y0, x1, y1 = device.bbox()
             offset = (x - x0, y - y1)
             top.add(gdstk.Reference(device.cell, offset))
             found += [(net, tx + offset[0], ty + offset[1]) for net, tx, ty in device.terminals]
+            if any(ref.cell.name.startswith("cmim") for ref in device.cell.references):
+                capacitors.append((x, x + x1 - x0))
             x += x1 - x0 + GAP
         found.sort(key=lambda terminal: terminal[1])
         for (_, a, _), (_, b, _) in zip(found, found[1:]):
             if b - a < MIN_APART - 1e-6:
                 raise SystemExit(f"terminals at x = {a:.3f} and {b:.3f} are too close for their stubs")
         nets = sorted({net for net, *_ in found}, key=lambda net: order(net, min(tx for n, tx, _ in found if n == net)))
-        channel = y + 1.2
-        for net, slot in zip(nets, slots(nets)):
-            level = channel + (slot - 1) * PITCH
+        levels = {net: y + 1.2 + (slot - 1) * PITCH for net, slot in zip(nets, slots(nets))}
+        channels.append((found, levels))
+        terminals += found
+        blocked.append(capacitors)
+        y = max(levels.values()) + 1.0 + PITCH
+    signal_x = spine_places(sorted(net for net in spanning if net in SIGNAL), rows_of, terminals, blocked)
+
+    # tracks and stubs
+    tracks = {}
+    for found, levels in channels:
+        for net, level in levels.items():
             xs = [tx for n, tx, _ in found if n == net]
-            left = spine_x[net] if net in spine_x else min(xs)
-            box(top, METAL[4], left - PAD / 2, level - WIRE / 2, max(xs) + PAD / 2, level + WIRE / 2)
+            reach = xs + [spine_x.get(net, signal_x.get(net, xs[0]))]
+            box(top, METAL[4], min(reach) - PAD / 2, level - WIRE / 2, max(reach) + PAD / 2, level + WIRE / 2)
             for tx, ty in [(tx, ty) for n, tx, ty in found if n == net]:
                 box(top, METAL[3], tx - WIRE / 2, ty, tx + WIRE / 2, level)
                 stack(top, tx, level, 3, 4)
             if net in spine_x:
                 stack(top, spine_x[net], level, 3, 4)
-                tracks.setdefault(net, []).append(level)
+            elif net in signal_x:
+                stack(top, signal_x[net], level, 4, 5)
             elif net in PORTS:
-                label(top, net, left, level)
-        y = level + 1.0 + PITCH
+                label(top, net, min(xs), level)
+            tracks.setdefault(net, []).append(level)
+
     # capacitors over the bias rows, wired on Metal4 across a row band to their spines
     for _, device, (row, x) in above:
         offset = (x, bases[row])
@@ -408,11 +444,12 @@ def route(top, rows, above):
             stack(top, spine_x[net], level, 3, 4)
             tracks[net].append(level)
 
-    for net, x in spine_x.items():
-        levels = tracks[net]
-        box(top, METAL[3], x - WIRE / 2, min(levels) - PAD / 2, x + WIRE / 2, max(levels) + PAD / 2)
-        if net in PORTS:
-            label(top, net, x, min(levels))
+    for metal, places in ((3, spine_x), (5, signal_x)):
+        for net, x in places.items():
+            levels = tracks[net]
+            box(top, METAL[metal], x - WIRE / 2, min(levels) - PAD / 2, x + WIRE / 2, max(levels) + PAD / 2)
+            if net in PORTS:
+                label(top, net, x, min(levels), 3 if metal == 3 else 4)
     if missing := set(PORTS) - set(rows_of):
         raise SystemExit(f"ports with no device: {sorted(missing)}")
 
