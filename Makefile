@@ -33,7 +33,7 @@ gmid:
 	$(PYTHON) -m rimpix.gmid --process ff --temp 85
 
 # DRAWN CORE
-# The kit's PCells are made by KLayout's own Python, which holds the klayout module.
+# The kit's PCells are made by a Python that holds the klayout module, or by klayout -b where none is given.
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 CORE_SOURCES := layout/csa_core.py layout/pcell.py spice/csa_core.sp spice/csa_amp.sp spice/csa_feedback.sp spice/inj_cell.sp
 
