@@ -37,10 +37,9 @@ gmid:
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 CORE_SOURCES := layout/csa_core.py layout/pcell.py spice/csa_core.sp spice/csa_amp.sp spice/csa_feedback.sp spice/inj_cell.sp
 
-layout: build/gds/csa_core.gds
+layout: deps build/gds/csa_core.gds
 
 build/gds/csa_core.gds: $(CORE_SOURCES)
-	$(PYTHON) -m pip install -q --disable-pip-version-check gdstk
 	KLAYOUT_PYTHON=$(KLAYOUT_PYTHON) $(PYTHON) layout/csa_core.py $@
 
 # ONE BENCH AT ONE CORNER
