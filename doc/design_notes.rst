@@ -141,6 +141,25 @@ Periphery
 - **Start-up of 21 us.** Filter and reservoir capacitors were charged by uA currents. Smaller capacitors
   brought it to about 5 us.
 
+Layout
+------
+
+- **MIM top plates open in LVS.** Five of the nine MIMs had their top plate unconnected, with TM1.b and
+  MIM.e errors, because the kit's cmim PCell insets its TopMetal1 by 0.32 um at some sizes (14.5 um among
+  them) and the contact tab missed it. One TopMetal1 rectangle over the whole plate mends it.
+- **First floorplan with large parasitics.** Every port and multi-row net ran on a long minimum-pitch spine at
+  the left edge, MIM stubs ran under their own plates and short devices sat at the foot of tall rows: 12.4 fF
+  from det to out, 58 fF on det and about 150 fF on xp and xn, which left the CSA loop 43.5 deg at fast_hot
+  on the extracted core. Spines are now drawn only for nets that span rows, signal nodes get a free track
+  on each side and Metal5 spines among their own devices, MIM terminals leave above the plate and devices
+  hang from the row top, which gives 48.4 deg (det 33 fF, out 26 fF, det to out 3.2 fF).
+- **Clamp terminals too close.** At L 0.13 um the clamps' source and drain stubs were closer than their via
+  pads allow, so the drain terminal leaves along its Metal2 bar on another level.
+- **Metal4 notch.** A spine via landed 0.52 um from a stub pad on the same track (M4.b). Spines keep clear of
+  their own net's terminals.
+- **Core bench passed a failed run.** ``! grep`` does not stop a ``bash -e`` script, so the bench's error
+  guard is an ``if``.
+
 Channel and benches
 -------------------
 
