@@ -1,7 +1,7 @@
 .subckt bias vcsa vfcf vpre vdump ib_csa ib_fcf ib_tune ib_dac vdda vssa
 
 * CONSTANT-GM CORE
-xmp1 ncore pcore vdda vdda sg13_lv_pmos w=6u l=2u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; gm/ID 12 at L 2u, 2.5 uA
+xmp1 ncore pcore vdda vdda sg13_lv_pmos w=6u l=2u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; gm/ID 12, 2.5 uA, long against 1/f
 xmp2 pcore pcore vdda vdda sg13_lv_pmos w=6u l=2u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 xmn1 ncore ncore vssa vssa sg13_lv_nmos w=3u l=2u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; gm/ID 15 at L 2u
 xmn2a pcore ncore degen vssa sg13_lv_nmos w=3u l=2u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; four unit copies of mn1 set the ratio
@@ -35,14 +35,14 @@ xmpdac3 ib_dac pcore vdda vdda sg13_lv_pmos w=6u l=2u ng=1 ad=2.04p as=2.04p pd=
 xmpdac4 ib_dac pcore vdda vdda sg13_lv_pmos w=6u l=2u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 
 * REFERENCE CORE
-xmpa da pref vdda vdda sg13_lv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; gm/ID 12 at L 2u, 3 uA
-xmpb db pref vdda vdda sg13_lv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xmpstring ds pref vdda vdda sg13_lv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmpa da pref vdda vdda sg13_lv_pmos w=32u l=8u ng=1 ad=10.88p as=10.88p pd=64.68u ps=64.68u ; gm/ID 12, 2.5 uA, long against 1/f
+xmpb db pref vdda vdda sg13_lv_pmos w=32u l=8u ng=1 ad=10.88p as=10.88p pd=64.68u ps=64.68u
+xmpstring ds pref vdda vdda sg13_lv_pmos w=32u l=8u ng=1 ad=10.88p as=10.88p pd=64.68u ps=64.68u
 * Cascodes hold all three drains near vdda - 0.17 V to raise the string current's supply rejection.
-xmpcasa nodea vcp da vdda sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xmpcasb nodeb vcp db vdda sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xmpcass vpretap vcp ds vdda sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xmpcbias vcp vcp vdda vdda sg13_lv_pmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; narrow diode, its Vsg exceeds the cascode's by the drain headroom
+xmpcasa nodea vcp da vdda sg13_lv_pmos w=16u l=1u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xmpcasb nodeb vcp db vdda sg13_lv_pmos w=16u l=1u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xmpcass vcsatap vcp ds vdda sg13_lv_pmos w=16u l=1u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xmpcbias vcp vcp vdda vdda sg13_lv_pmos w=0.5u l=6u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u ; narrow diode, its Vsg exceeds the cascode's by the drain headroom
 xmncbias vcp ncore vssa vssa sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * Self-heating is off: at 1 uA it is below 0.1 K, and its thermal node upsets the operating point.
 xq1 nodea nodea vssa vssa npn13G2 Nx=1 selft=0
@@ -65,58 +65,93 @@ xr2f r2a5 r2a6 vssa rppd w=0.5u l=98u
 xr2g r2a6 r2a7 vssa rppd w=0.5u l=98u
 xr2h r2a7 vssa vssa rppd w=0.5u l=98u
 
+* SELF BIAS
+* The reference amplifier's tail is a cascoded copy of the reference current, not of the constant-gm
+* core, whose current follows vdda by about 70 %/V. A tail that moves with vdda shifts the amplifier's
+* balance and so the string current. The cascode bias stays on the core, which starts on its own.
+xmpself dself pref vdda vdda sg13_lv_pmos w=16u l=8u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u ; 1.3 uA
+xmpcself nself vcp dself vdda sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; the tail's own variation is what moves the string
+xmnself nself nself vssa vssa sg13_lv_nmos w=3u l=2u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+
 * REFERENCE AMPLIFIER
-xmnrefp refload nodeb reftail vssa sg13_lv_nmos w=5u l=2u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; gm/ID 17 at L 2u, 1.25 uA
-xmnrefn pref nodea reftail vssa sg13_lv_nmos w=5u l=2u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-xmprefd refload refload vdda vdda sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmprefo pref refload vdda vdda sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmnreft reftail ncore vssa vssa sg13_lv_nmos w=3u l=2u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+* The pair senses both cores at 7/8 of their level, because nodea reaches 0.73 V at slow_cold and would
+* leave the pair no drain headroom under the diode-connected load.
+xmnrefp refload r2a1 reftail vssa sg13_lv_nmos w=15u l=6u ng=1 ad=5.1p as=5.1p pd=30.68u ps=30.68u ; long, its drains follow vdda and DIBL sets the amplifier's supply rejection
+xmnrefn pref r1a1 reftail vssa sg13_lv_nmos w=15u l=6u ng=1 ad=5.1p as=5.1p pd=30.68u ps=30.68u
+xmprefd refload refload vdda vdda sg13_lv_pmos w=8u l=8u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; current density of the core devices, so its output rests at the diode level
+xmprefo pref refload vdda vdda sg13_lv_pmos w=8u l=8u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmnreft reftail nself vssa vssa sg13_lv_nmos w=3u l=2u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 xcref pref vdda cap_cmim w=30u l=30u
 
 * REFERENCE START-UP
+* With both transistors off the core also balances on its resistors alone at any current up to about
+* 1.2 uA, where the top tap stays under 0.3 V. The kill device therefore watches the top tap, not nodea.
 xmpkick2 kick2 vssa vdda vdda sg13_lv_pmos w=0.15u l=20u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xmnkill2 kick2 nodea vssa vssa sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmnkill2 kick2 vcsatap vssa vssa sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; short, for its 0.5 V threshold
 xmnstart2 pref kick2 vssa vssa sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * STRING
-xrs1 vpretap vcsatap vssa rppd w=0.5u l=144u ; 12 mV above 0.80 V, the reservoir droop at the pre-charge
-xrs2 vcsatap vfcftap vssa rppd w=0.5u l=91u
-xrs3 vfcftap vssa vssa rppd w=0.5u l=378u
+* The vpre tap sits 8 mV under 0.20 V, half the reservoir's rise at the pre-charge, so that the
+* level sampled at the end of the pre-charge is 0.20 V.
+xrs1 vcsatap vfcftap vssa rppd w=0.5u l=91u
+xrs2 vfcftap vpretap vssa rppd w=0.5u l=232u
+xrs3 vpretap vssa vssa rppd w=0.5u l=145u
 
 * QUIET LINES
 xrfcsa vcsatap vcsa vssa rppd w=0.5u l=20u
-xrffcf vfcftap vfcf vssa rppd w=0.5u l=20u
-* Kept small so that the string current charges them within the start-up time
+* vfcf moves the output within a frame, so its line is filtered at 1.5 us. A supply step then reaches it
+* at an eighth of its final size by the end of the frame. vcsa is held in the pixel and needs less.
+xrffcf vfcftap vfcf vssa rppd w=0.5u l=200u
 xccsa vcsa vssa cap_cmim w=42u l=42u
-xcfcf vfcf vssa cap_cmim w=42u l=42u
+xcfcf1 vfcf vssa cap_cmim w=70u l=70u
+xcfcf2 vfcf vssa cap_cmim w=70u l=70u
 xcpre vpretap vssa cap_cmim w=15u l=15u
 
-* VPRE BUFFER
-xmnprep preload vpre pretail vssa sg13_lv_nmos w=5u l=2u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; gm/ID 17 at L 2u, 2.5 uA
-xmnpren pregate vpretap pretail vssa sg13_lv_nmos w=5u l=2u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-xmppred preload preload vdda vdda sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmppreo pregate preload vdda vdda sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmnpret1 pretail ncore vssa vssa sg13_lv_nmos w=3u l=2u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xmnpret2 pretail ncore vssa vssa sg13_lv_nmos w=3u l=2u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xmppass vpre pregate vdda vdda sg13_lv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; carries the 4.2 uA average of the pre-charge
-xmnpresink vpre ncore vssa vssa sg13_lv_nmos w=3u l=2u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-* The reservoir gives the 0.84 pC pre-charge with about 12 mV of droop.
-xcpre1 vpre vssa cap_cmim w=90u l=90u
-xcpre2 vpre vssa cap_cmim w=90u l=90u
-xcpre3 vpre vssa cap_cmim w=90u l=90u
-xcpre4 vpre vssa cap_cmim w=90u l=90u
-xcpre5 vpre vssa cap_cmim w=90u l=90u
-xcpre6 vpre vssa cap_cmim w=90u l=90u
+* BUFFERS
+xvprebuf vpretap vpre vpre pref vdda vssa bias_vpre
+xvdumpbuf vcsa vdump vdump pref nself vdda vssa bias_vdump
 
-* VDUMP BUFFER
-xmndumpp dumpload vdump dumptail vssa sg13_lv_nmos w=5u l=2u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; gm/ID 17 at L 2u, 2.5 uA
-xmndumpn dumpgate vcsa dumptail vssa sg13_lv_nmos w=5u l=2u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-xmpdumpd dumpload dumpload vdda vdda sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmpdumpo dumpgate dumpload vdda vdda sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmndumpt1 dumptail ncore vssa vssa sg13_lv_nmos w=3u l=2u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xmndumpt2 dumptail ncore vssa vssa sg13_lv_nmos w=3u l=2u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xmndumpsink vdump dumpgate vssa vssa sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; narrow, so its gate sits near the mirror's diode level
-xmpdumpsrc vdump pcore vdda vdda sg13_lv_pmos w=6u l=2u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+* RESERVOIRS
+* The pre-charge returns 0.84 pC into vpre every frame, a 17 mV rise on these 50 pF.
+xcpre1 vpre vssa cap_cmim w=91u l=91u
+xcpre2 vpre vssa cap_cmim w=91u l=91u
+xcpre3 vpre vssa cap_cmim w=91u l=91u
+xcpre4 vpre vssa cap_cmim w=91u l=91u
 xcdump1 vdump vssa cap_cmim w=90u l=90u
 xcdump2 vdump vssa cap_cmim w=90u l=90u
 .ends bias
+
+* VPRE BUFFER
+* The line sits at 0.20 V, so the pair is PMOS, and the pass device sinks, because every pre-charge
+* drives charge into vpre. The 40 pF Miller capacitor sets a 60 kHz loop, which keeps the buffer's own noise
+* on the reservoir under 30 uV, and lets the sink act as a diode to the pre-charge step.
+.subckt bias_vpre ref sense out pref vdda vssa
+xmtail tail pref vdda vdda sg13_lv_pmos w=12u l=8u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u ; 0.95 uA
+xmpp gate ref tail vdda sg13_lv_pmos w=32u l=8u ng=1 ad=10.88p as=10.88p pd=64.68u ps=64.68u ; gm/ID 21, large against 1/f
+xmpn load sense tail vdda sg13_lv_pmos w=32u l=8u ng=1 ad=10.88p as=10.88p pd=64.68u ps=64.68u
+xmnd load load vssa vssa sg13_lv_nmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmno gate load vssa vssa sg13_lv_nmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmsink out gate vssa vssa sg13_lv_nmos w=10u l=4u ng=2 ad=1.7p as=1.7p pd=12.04u ps=12.04u ; 5 uA at 0.2 V
+xmsource out pref vdda vdda sg13_lv_pmos w=12u l=8u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u ; keeps the sink on with the clock stopped
+xcc1 gate out cap_cmim w=82u l=82u
+xcc2 gate out cap_cmim w=82u l=82u
+xcc3 gate out cap_cmim w=82u l=82u
+xcc4 gate out cap_cmim w=82u l=82u
+xw1 gate vssa cparasitic c=10f
+.ends bias_vpre
+
+* VDUMP BUFFER
+* The dump current of the injection mirror flows into vdump, so the pass device sinks.
+.subckt bias_vdump ref sense out pref nself vdda vssa
+xmtail tail nself vssa vssa sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmnp load sense tail vssa sg13_lv_nmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; long for gain, the gate rests far from the diode level
+xmnn gate ref tail vssa sg13_lv_nmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmpd load load vdda vdda sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmpo gate load vdda vdda sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* The gate cannot fall below the tail near 0.3 V, so the sink stands on a diode that lifts its gate.
+xmsink out gate lift vssa sg13_lv_nmos w=2u l=0.25u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmlift lift lift vssa vssa sg13_lv_nmos w=2u l=0.25u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmsource out pref vdda vdda sg13_lv_pmos w=12u l=8u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+xcc gate out cap_cmim w=40u l=40u
+xw1 gate vssa cparasitic c=10f
+.ends bias_vdump

@@ -41,6 +41,6 @@ echo "ib_dac = $&i(vmdac)"
 echo "dump_in = $&i(vmdump)"
 let ibias = -i(vsupply) - i(vmcsa) - i(vmfcf) - i(vmtune) - i(vmdac) - i(vmdump)
 echo "bias_supply = $&ibias"
-print v(xdut.nodea) v(xdut.nodeb) v(xdut.pref) v(xdut.ncore) v(xdut.pcore) v(xdut.vpretap) v(xdut.pregate) v(xdut.dumpgate) v(xdut.kick1) v(xdut.kick2)
+print v(xdut.nodea) v(xdut.nodeb) v(xdut.pref) v(xdut.ncore) v(xdut.pcore) v(xdut.vpretap) v(xdut.xvprebuf.gate) v(xdut.xvdumpbuf.gate) v(xdut.kick1) v(xdut.kick2)
 .endc
 .end
