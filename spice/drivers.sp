@@ -50,10 +50,11 @@ xn1 q y vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.6
 xn2 qb yb vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xp1 q qb vddh vddh sg13_hv_pmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xp2 qb q vddh vddh sg13_hv_pmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xn3 r qb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xp3 r qb vddh vddh sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xn4 z r vss vss sg13_hv_nmos w=3u l=0.45u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  ; about 0.2 pF of switch gates
-xp4 z r vddh vddh sg13_hv_pmos w=6u l=0.45u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+* Devices whose gates swing to vddh are drawn at L 0.6 um (NMOS) and 0.5 um (PMOS), wider by the same ratio.
+xn3 r qb vss vss sg13_hv_nmos w=1.33u l=0.6u ng=1 ad=0.452p as=0.452p pd=3.34u ps=3.34u
+xp3 r qb vddh vddh sg13_hv_pmos w=2.2u l=0.5u ng=1 ad=0.748p as=0.748p pd=5.08u ps=5.08u
+xn4 z r vss vss sg13_hv_nmos w=4u l=0.6u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; about 0.2 pF of switch gates
+xp4 z r vddh vddh sg13_hv_pmos w=6.7u l=0.5u ng=1 ad=2.28p as=2.28p pd=14.08u ps=14.08u
 .ends drivers_shift
 
 * EARLY PLATE SHORT

@@ -2,54 +2,159 @@
 
 * BIAS
 xmbias ib ib vssa vssa sg13_lv_nmos w=10u l=2u ng=5 ad=3.4p as=3.4p pd=20.68u ps=20.68u ; gm/ID 12 at L 2u, 10 uA
-xmtcsa tcsa ib vssa vssa sg13_lv_nmos w=2u l=2u ng=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; uA
-xmtfcf tfcf ib vssa vssa sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmterr terr ib vssa vssa sg13_lv_nmos w=3u l=2u ng=3 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; uA
 
-* VCSA COPY
-* The replica and the switched capacitor draw 16 uA at lock, far more than the quiet line can give.
-xmcsap csaload csab tcsa vssa sg13_lv_nmos w=5u l=2u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; gm/ID 17 at L 2u
-xmcsan csagate vcsa tcsa vssa sg13_lv_nmos w=5u l=2u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-xmcsad csaload csaload vdda vdda sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmcsao csagate csaload vdda vdda sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmcsapass csab csagate vdda vdda sg13_lv_pmos w=16u l=1u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u ; sources up to 20 uA
+* VCSA AND VFCF COPIES
+* The replica and the switched capacitor draw 8 uA at lock, far more than the quiet lines can give.
+xcsacopy vcsa csab ib vdda vssa tune_source_copy
 xcsab1 csab vssa cap_cmim w=45u l=45u
 xcsab2 csab vssa cap_cmim w=45u l=45u
-
-* VFCF COPY
-xmfcfp fcfload fcfb tfcf vssa sg13_lv_nmos w=5u l=2u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-xmfcfn fcfgate vfcf tfcf vssa sg13_lv_nmos w=5u l=2u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-xmfcfd fcfload fcfload vdda vdda sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmfcfo fcfgate fcfload vdda vdda sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmfcfsink fcfb fcfgate vssa vssa sg13_lv_nmos w=0.6u l=1u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; narrow, so its gate sits near the mirror's diode level
+xcsab3 csab vssa cap_cmim w=45u l=45u
+xcsab4 csab vssa cap_cmim w=45u l=45u
+xfcfcopy vfcf fcfb ib vdda vssa tune_sink_copy
 xfcfb1 fcfb vssa cap_cmim w=45u l=45u
 xfcfb2 fcfb vssa cap_cmim w=45u l=45u
+xfcfb3 fcfb vssa cap_cmim w=45u l=45u
+xfcfb4 fcfb vssa cap_cmim w=45u l=45u
 * A standing current keeps both copies in regulation with the clock stopped.
-xrstand csab fcfb vssa rppd w=0.5u l=120u
+xrstand csab fcfb vssa rppd w=0.5u l=480u ; 0.5 uA
 
 * REPLICA OF R_IN
-xreplica csab x vt vddh vssa rin
-xcx1 x vssa cap_cmim w=36u l=36u
+* Two copies of R_in in series halve the current of the replica and the switched capacitor. The lower
+* copy sits at the summing-node end, as R_in does in the pixel.
+xreplica1 csab mid vt vddh vssa rin
+xreplica2 mid x vt vddh vssa rin
+xwmid mid vssa cparasitic c=5f
+xcx1 x vssa cap_cmim w=51u l=51u ; 3.9 pF holds the ripple on x near 10 mV
 
 * SWITCHED CAPACITORS
-* Two halves of C_sc work on opposite phases. Each is charged to vcsa - vfcf and then
-* turned over between vfcf and x, so it removes f C (vcsa - 2 vfcf + x) from x.
-xca atop abot cap_cmim w=14.55u l=14.55u
-xcb btop bbot cap_cmim w=14.55u l=14.55u
-xmsa1 csab p1h atop vssa sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 1.1 kOhm at vgs 1.6
-xmsa2 abot p1h fcfb vssa sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmsa3 atop p2h fcfb vssa sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmsa4 abot p2h x vssa sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmsb1 csab p2h btop vssa sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmsb2 bbot p2h fcfb vssa sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmsb3 btop p1h fcfb vssa sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmsb4 bbot p1h x vssa sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* Two halves of C_sc work on opposite phases of the clock divided by four. Each is charged to
+* vcsa - vfcf and then turned over between vfcf and x, so it removes f C (vcsa - 2 vfcf + x)
+* from x. C_sc is half of what one R_in needs, because the replica is two of them.
+xca atop abot cap_cmim w=20.75u l=20.75u
+xcb btop bbot cap_cmim w=20.75u l=20.75u
+xmsa1 csab p1h atop vssa sg13_hv_nmos w=1u l=0.6u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; 3 kOhm at vgs 1.6, 2 ns against its 0.62 pF
+xmsa2 abot p1h fcfb vssa sg13_hv_nmos w=1u l=0.6u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmsa3 atop p2h fcfb vssa sg13_hv_nmos w=1u l=0.6u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmsa4 abot p2h x vssa sg13_hv_nmos w=1u l=0.6u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmsb1 csab p2h btop vssa sg13_hv_nmos w=1u l=0.6u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmsb2 bbot p2h fcfb vssa sg13_hv_nmos w=1u l=0.6u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmsb3 btop p1h fcfb vssa sg13_hv_nmos w=1u l=0.6u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmsb4 bbot p1h x vssa sg13_hv_nmos w=1u l=0.6u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* ERROR AMPLIFIER
+* ERROR AMPLIFIER AND OUTPUT STAGE
+xamp fcfb x vt ib vdda vddh vssa tune_amp
+
+* LINE FILTER
+* The pixels see vt through two RC sections outside the loop, which strip the 50 MHz ripple.
+* The first capacitor is small, which keeps the load on vt, and so the output pole, light.
+xrline1 vt line vssa rppd w=0.5u l=200u
+xrline2 line line2 vssa rppd w=0.5u l=200u
+xcline line2 vssa cap_cmim w=8.2u l=8.2u
+xrline3 line2 line3 vssa rppd w=0.5u l=200u
+xrline4 line3 vtune vssa rppd w=0.5u l=200u
+xcline2 vtune vssa cap_cmim w=16u l=16u ; second pole near 2 MHz, a twenty-fifth of the ripple
+
+* CLOCK DIVIDER ON VDDA
+* The switched capacitor runs at a quarter of the clock, because its charge packets set the time
+* step of every channel transient. The second stage is clocked by both outputs of the first.
+xckb clk ckb vdda vssa tune_inv
+xck ckb ck vdda vssa tune_inv
+xdiv1 ck ckb half halfb vdda vssa tune_toggle
+xdiv2 half halfb slow slowb vdda vssa tune_toggle
+
+* NON-OVERLAP ON VDDA
+xn1 slowb d2 p1 vdda vssa tune_nor
+xn2 slow d1 p2 vdda vssa tune_nor
+xd1a p1 d1b vdda vssa tune_inv
+xd1b d1b d1 vdda vssa tune_inv
+xd2a p2 d2b vdda vssa tune_inv
+xd2b d2b d2 vdda vssa tune_inv
+
+* CLOCK MONITOR
+* With the clock stopped (at the DC operating point) the switched capacitor carries no
+* current and the integrator would rail. The monitor then loads x with a resistor that
+* holds the replica within about 15 % of its lock, so the loop starts near its final
+* state. It watches the divided clock, so that its ramps do not add time points at every
+* clock edge. Either level of the divided clock held for about 40 ns counts as a stopped
+* clock, so the load lets go at the first divided edge. The monitor has its own buffers,
+* because any load on the phases moves the lock by about 2 %.
+xmi1 slow clkm vdda vssa tune_inv
+xmi2 clkm clkp vdda vssa tune_inv
+xrmon1 clkp mon1 vssa rhigh w=0.5u l=305u ; 0.83 MOhm in rhigh, whose fifth of the rppd area keeps the clocked load light
+xcmon1 mon1 vssa cap_cmim w=5.8u l=5.8u
+xmclr1 mon1 clkm vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xrmon2 clkm mon2 vssa rhigh w=0.5u l=305u
+xcmon2 mon2 vssa cap_cmim w=5.8u l=5.8u
+xmclr2 mon2 clkp vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmon1p run1 mon1 vdda vdda sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; strong PMOS puts the threshold near vdda - 0.45
+xmon1n run1 mon1 vssa vssa sg13_lv_nmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmon2p run2 mon2 vdda vdda sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmon2n run2 mon2 vssa vssa sg13_lv_nmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xstop1p stopped run1 vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xstop2p stopped run2 vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xstop1n stopped run1 stopm vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xstop2n stopm run2 vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xrstart x start vssa rppd w=0.5u l=214u ; holds the replica near its lock at typical
+xmstart start stopped vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* The copies of vcsa and vfcf carry about 8 uA once the clock runs. A second path gives
+* them that current while it is stopped, so that they do not step when it starts.
+xrstart2 csab start2 vssa rppd w=1u l=57.6u
+xmstart2 start2 stopped fcfb vssa sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* LEVEL SHIFT
+xls1 p1 d1b p1h vddh vssa tune_shift
+xls2 p2 d2b p2h vddh vssa tune_shift
+
+.subckt tune_inv a y vdd vss
+xn y a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xp y a vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+.ends tune_inv
+
+.subckt tune_cinv a y en enb vdd vss
+xp1 m1 a vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; stacked pairs of the inverter devices
+xp2 y enb m1 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xn2 y en m2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xn1 m2 a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+.ends tune_cinv
+
+* Static master-slave flip-flop whose inverted output is its input, so q toggles on each rising
+* edge of ck. Every node is driven in both clock states.
+.subckt tune_toggle ck ckb q qb vdd vss
+xmaster qb mb ckb ck vdd vss tune_cinv
+xmasterinv mb m vdd vss tune_inv
+xmasterkeep m mb ck ckb vdd vss tune_cinv
+xslave m qb ck ckb vdd vss tune_cinv
+xslaveinv qb q vdd vss tune_inv
+xslavekeep q qb ckb ck vdd vss tune_cinv
+.ends tune_toggle
+
+.subckt tune_nor a b y vdd vss
+xn1 y a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xn2 y b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xp1 y a m vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=2.88u ps=2.88u
+xp2 m b vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=2.88u ps=2.88u
+.ends tune_nor
+
+* Inputs y and yb are vdda logic and z swings 0 to vddh. The input pair sees vdda on its gates and
+* keeps the short channel.
+.subckt tune_shift y yb z vddh vss
+xn1 q y vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xn2 qb yb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xp1 q qb vddh vddh sg13_hv_pmos w=0.3u l=0.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xp2 qb q vddh vddh sg13_hv_pmos w=0.3u l=0.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xn3 z q vss vss sg13_hv_nmos w=0.67u l=0.6u ng=1 ad=0.228p as=0.228p pd=2.02u ps=2.02u
+xp3 z q vddh vddh sg13_hv_pmos w=1.1u l=0.5u ng=1 ad=0.374p as=0.374p pd=3.08u ps=3.08u
+.ends tune_shift
+
+.ends tune
+
+.subckt tune_amp inp inn vt ib vdda vddh vssa
+xmterr terr ib vssa vssa sg13_lv_nmos w=3u l=2u ng=3 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; 3 uA
+* FIRST STAGE
 * The second stage copies the load diode at the same current, so the first stage's output
 * sits at the diode level and has no systematic offset. Each 1 mV at x is 1.7 % of R.
-xmerrp errload fcfb terr vssa sg13_lv_nmos w=10u l=2u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u ; wide pair for low random offset
-xmerrn vint x terr vssa sg13_lv_nmos w=10u l=2u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+xmerrp errload inp terr vssa sg13_lv_nmos w=10u l=2u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u ; wide pair for low random offset
+xmerrn vint inn terr vssa sg13_lv_nmos w=10u l=2u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
 xmerrd errload errload vdda vdda sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; short: a first-stage gain near 12 keeps the integrator's linear range near 8 mV
 xmerro vint errload vdda vdda sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmsecond y vint vdda vdda sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; same device and current as merrd
@@ -73,76 +178,26 @@ xrpu8 pu7 vt vssa rppd w=0.5u l=100u
 xrzero vt zero vssa rppd w=0.5u l=120u
 xcint zero y cap_cmim w=20u l=20u
 
-* LINE FILTER
-* The pixels see vt through a 20 ns filter outside the loop, which strips the clock ripple.
-* A small capacitor keeps the load on vt, and so the output pole, light.
-xrline1 vt line vssa rppd w=0.5u l=200u
-xrline2 line vtune vssa rppd w=0.5u l=200u
-xcline vtune vssa cap_cmim w=8.2u l=8.2u
+.ends tune_amp
 
-* NON-OVERLAP ON VDDA
-xi0 clk clkb vdda vssa tune_inv
-xn1 clkb d2 p1 vdda vssa tune_nor
-xn2 clk d1 p2 vdda vssa tune_nor
-xd1a p1 d1b vdda vssa tune_inv
-xd1b d1b d1 vdda vssa tune_inv
-xd2a p2 d2b vdda vssa tune_inv
-xd2b d2b d2 vdda vssa tune_inv
+* The pass device sources, with Miller compensation from its gate, because the 12 pF line would
+* otherwise make a second pole as low as the amplifier's own.
+.subckt tune_source_copy in out ib vdda vssa
+xmtail tail ib vssa vssa sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; 1 uA
+xmp load out tail vssa sg13_lv_nmos w=5u l=2u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; gm/ID 17 at L 2u
+xmn gate in tail vssa sg13_lv_nmos w=5u l=2u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+xmd load load vdda vdda sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmo gate load vdda vdda sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmpass out gate vdda vdda sg13_lv_pmos w=16u l=1u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u ; sources up to 20 uA
+xcc gate out cap_cmim w=45u l=45u
+.ends tune_source_copy
 
-* CLOCK MONITOR
-* With the clock stopped (at the DC operating point) the switched capacitor carries no
-* current and the integrator would rail. The monitor then loads x with a resistor that
-* holds the replica within about 15 % of its lock, so the loop starts near its final
-* state. Either clock level held for over 10 ns counts as a stopped clock, so the load
-* lets go at the first edge. The monitor has its own clock buffers, because any load on
-* the phases moves the lock by about 2 %.
-xmi1 clk clkm vdda vssa tune_inv
-xmi2 clkm clkp vdda vssa tune_inv
-xrmon1 clkp mon1 vssa rppd w=0.5u l=400u
-xcmon1 mon1 vssa cap_cmim w=5.8u l=5.8u
-xmclr1 mon1 clkm vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xrmon2 clkm mon2 vssa rppd w=0.5u l=400u
-xcmon2 mon2 vssa cap_cmim w=5.8u l=5.8u
-xmclr2 mon2 clkp vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmon1p run1 mon1 vdda vdda sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; strong PMOS puts the threshold near vdda - 0.45
-xmon1n run1 mon1 vssa vssa sg13_lv_nmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmon2p run2 mon2 vdda vdda sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmon2n run2 mon2 vssa vssa sg13_lv_nmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xstop1p stopped run1 vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xstop2p stopped run2 vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xstop1n stopped run1 stopm vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xstop2n stopm run2 vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xrstart x start vssa rppd w=0.5u l=104u
-xmstart start stopped vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* The copies of vcsa and vfcf carry about 16 uA once the clock runs. A second path gives
-* them that current while it is stopped, so that they do not step when it starts.
-xrstart2 csab start2 vssa rppd w=1u l=28.8u
-xmstart2 start2 stopped fcfb vssa sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-
-* LEVEL SHIFT
-xls1 p1 d1b p1h vddh vssa tune_shift
-xls2 p2 d2b p2h vddh vssa tune_shift
-
-.subckt tune_inv a y vdd vss
-xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-.ends tune_inv
-
-.subckt tune_nor a b y vdd vss
-xn1 y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xn2 y b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xp1 y a m vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xp2 m b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-.ends tune_nor
-
-* Inputs y and yb are vdda logic and z swings 0 to vddh.
-.subckt tune_shift y yb z vddh vss
-xn1 q y vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xn2 qb yb vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xp1 q qb vddh vddh sg13_hv_pmos w=0.4u l=0.45u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
-xp2 qb q vddh vddh sg13_hv_pmos w=0.4u l=0.45u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
-xn3 z q vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xp3 z q vddh vddh sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-.ends tune_shift
-
-.ends tune
+.subckt tune_sink_copy in out ib vdda vssa
+xmtail tail ib vssa vssa sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; 1 uA
+xmp load out tail vssa sg13_lv_nmos w=5u l=2u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+xmn gate in tail vssa sg13_lv_nmos w=5u l=2u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+xmd load load vdda vdda sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmo gate load vdda vdda sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmsink out gate vssa vssa sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xcc gate out cap_cmim w=52u l=52u
+.ends tune_sink_copy

@@ -1,9 +1,14 @@
 periph_tune: tune loop lock from its operating point, replica and pixel resistance
-.option method=gear reltol=1e-4
+* Every node gets the 1 TOhm shunt of the channel benches, so that the divider's latches reach
+* their operating point as they do in the channel.
+.option method=gear reltol=1e-4 rshunt=1e12
+
+* SWITCHED-CAPACITOR PERIOD, FOUR CLOCK CYCLES
+.csparam period=40n
 
 vsupply vdda 0 {vdd}
 vtsupply vddt 0 {vdd}
-vhigh vddhs 0 pwl(0 {vddh} 600n {vddh} 601n {vddh+0.1})
+vhigh vddhs 0 pwl(0 {vddh} 1000n {vddh} 1001n {vddh+0.1})
 xrhigh vddhs vddh 0 rppd w=10u l=1u
 
 xbias vcsa vfcf vpre vdump ib_csa ib_fcf ib_tune ib_dac vdda 0 bias
@@ -23,18 +28,27 @@ vpb pbs 0 0.5
 vma pas pa 0
 xpix pa pbs vtune vddh 0 rin
 
+* TRIM RANGE PROBE, SAME RIN, VTUNE SWEPT
+vprobe probe 0 0
+vqa qas 0 0.62
+vqm qas qa 0
+xprobe qa pbs probe vddh 0 rin
+
 .control
 set num_threads=1
-save v(vtune) v(xdut.vt) v(xdut.x) v(xdut.fcfb) i(vma) i(vtsupply) i(vhigh)
-tran 0.1n 900n
+save v(vtune) v(xdut.vt) v(xdut.x) v(xdut.fcfb) v(vddh) i(vma) i(vtsupply) i(vhigh) i(vqm)
+tran 0.1n 1300n
 let rpix = 0.12/i(vma)
-meas tran rlock avg rpix from=500n to=600n
-meas tran vtune_locked avg v(vtune) from=500n to=600n
-meas tran xavg avg v(xdut.x) from=500n to=600n
-meas tran fcfbavg avg v(xdut.fcfb) from=500n to=600n
-meas tran tune_vdda_a avg i(vtsupply) from=500n to=600n
-meas tran tune_vddh_a avg i(vhigh) from=500n to=600n
-meas tran rstep avg rpix from=800n to=900n
+meas tran rlock avg rpix from=760n to=1000n
+meas tran vtune_locked avg v(vtune) from=760n to=1000n
+meas tran xavg avg v(xdut.x) from=760n to=1000n
+meas tran fcfbavg avg v(xdut.fcfb) from=760n to=1000n
+meas tran tune_vdda_a avg i(vtsupply) from=760n to=1000n
+meas tran tune_vddh_a avg i(vhigh) from=760n to=1000n
+meas tran vddh_level avg v(vddh) from=760n to=1000n
+meas tran vtune_start find v(vtune) at=960n
+meas tran vtune_end find v(vtune) at=1000n
+meas tran rstep avg rpix from=1160n to=1300n
 let rk = rlock/1000
 echo "pixel_rin_kohm = $&rk"
 let xo = (xavg - fcfbavg)*1000
@@ -42,14 +56,29 @@ echo "x_minus_vfcf_mv = $&xo"
 let shift = (rstep - rlock)/rlock*100
 echo "rin_shift_per_100mv_vddh_pct = $&shift"
 
+* RIPPLE ON VTUNE
+* Peak to peak over the last period before the vddh step, less the drift across that period.
+let slope = (vtune_end - vtune_start)/40n
+let vflat = v(vtune) - slope*(time - 960n)
+meas tran vtune_pp pp vflat from=960n to=1000n
+let ripple = vtune_pp*1000
+echo "vtune_ripple_mv = $&ripple"
+let itune = -(tune_vdda_a + tune_vddh_a)*1e6
+let itune_vdda = -tune_vdda_a*1e6
+let itune_vddh = -tune_vddh_a*1e6
+echo "tune_vdda_ua = $&itune_vdda"
+echo "tune_vddh_ua = $&itune_vddh"
+echo "tune_current_ua = $&itune"
+
 * ONE-PERIOD AVERAGES OF THE PIXEL RESISTANCE AND OF VTUNE
-let nw = 60
-let rw = vector(60)
-let vw = vector(60)
+let tp = period
+let nw = floor(1000n/tp)
+let rw = vector(nw)
+let vw = vector(nw)
 let i = 0
 while i < nw
-  let t1 = i*10n
-  let t2 = t1 + 10n
+  let t1 = i*tp
+  let t2 = t1 + tp
   meas tran wavg avg rpix from=$&t1 to=$&t2
   meas tran vwavg avg v(vtune) from=$&t1 to=$&t2
   let rw[i] = wavg
@@ -60,7 +89,7 @@ let dev = rw - rlock
 let vdev = vw - vtune_locked
 
 * LOCK FROM THE OPERATING POINT
-* vtune within 0.2 % and the pixel resistance within 1 % of their values at 500 to 600 ns
+* vtune within 0.2 % and the pixel resistance within 1 % of their values at 760 to 1000 ns
 let i = nw - 1
 while i > 0
   if abs(vdev[i]) > 0.002*vtune_locked
@@ -68,7 +97,7 @@ while i > 0
   end
   let i = i - 1
 end
-let lock = (i + 1)*10
+let lock = (i + 1)*tp*1e9
 echo "vtune_lock_ns = $&lock"
 let i = nw - 1
 while i > 0
@@ -77,13 +106,14 @@ while i > 0
   end
   let i = i - 1
 end
-let lock = (i + 1)*10
+let lock = (i + 1)*tp*1e9
 echo "lock_from_op_ns = $&lock"
 let vstart = vw[0]
 let rstart = rw[0]/1000
 echo "vtune_at_op = $&vstart"
 echo "pixel_rin_at_op_kohm = $&rstart"
-let v200 = (vw[19] - vtune_locked)/vtune_locked*100
+let i200 = floor(200n/tp) - 1
+let v200 = (vw[i200] - vtune_locked)/vtune_locked*100
 echo "vtune_error_at_200ns_pct = $&v200"
 
 * PHASE MARGIN FROM THE RING-DOWN
@@ -117,15 +147,42 @@ while i < nw
   end
   let i = i + 1
 end
-if peak2 > 0.001*rlock
-  let lr = ln(peak2/peak1)
-  let zeta = -lr/sqrt(pi*pi + lr*lr)
-else
-  let zeta = 1
+let zeta = 1
+if peak1 > 0
+  if peak2 > 0.001*rlock
+    let lr = ln(peak2/peak1)
+    let zeta = -lr/sqrt(pi*pi + lr*lr)
+  end
 end
 let pm = atan(2*zeta/sqrt(sqrt(1 + 4*zeta^4) - 2*zeta^2))*180/pi
 echo "ring_peak1_ohm = $&peak1"
 echo "ring_peak2_ohm = $&peak2"
 echo "phase_margin_deg = $&pm"
+
+* TRIM HEADROOM
+* The useful range runs from the vtune at which the trim takes 1 % of R_in's range to vddh, the
+* highest level the output stage reaches.
+set vddh_at = $&vddh_level
+set vtune_at = $&vtune_locked
+dc vprobe 0 3 5m
+let rprobe = 0.12/i(vqm)
+meas dc rmax find rprobe at=0
+meas dc rmin find rprobe at=$vddh_at
+meas dc rlocked find rprobe at=$vtune_at
+let rfloor = rmax - 0.01*(rmax - rmin)
+meas dc vlow when rprobe=$&rfloor fall=1
+let low_v = $vtune_at - vlow
+let high_v = $vddh_at - $vtune_at
+let low_pct = (rmax - rlocked)/(rmax - rmin)*100
+let high_pct = (rlocked - rmin)/(rmax - rmin)*100
+let rmaxk = rmax/1000
+let rmink = rmin/1000
+echo "rin_trim_off_kohm = $&rmaxk"
+echo "rin_trim_full_kohm = $&rmink"
+echo "trim_low_end_v = $&vlow"
+echo "headroom_low_v = $&low_v"
+echo "headroom_high_v = $&high_v"
+echo "headroom_low_pct = $&low_pct"
+echo "headroom_high_pct = $&high_pct"
 .endc
 .end
