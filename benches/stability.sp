@@ -2,10 +2,13 @@ rimpix stability: loop gain of every feedback loop by Tian's double injection
 * The probe of each loop is a 0 V source from the amplifier output (x) to what it drives, with a current
 * source into x. A 1 GOhm resistor across the CSA feedback and 50 kOhm across the FCF capacitor give the
 * integrators a DC operating point; both act far below the crossover. A DC current into the input moves
-* each loop to the end of its range.
+* each loop to the end of its range. The periphery's loops are second instances of the buffers and of the
+* tune amplifier, fed from the bias block's own internal nodes and loaded as in the channel.
 .param iforce=0 ishift=0
 .param vtune_set={vddh < 2.4 ? 1.86 : (vddh > 2.6 ? 1.24 : 1.556)}
 .include benches/lib/sar_load.sp
+* The tune loop is probed through its parts, so its file is included whole.
+.include spice/tune.sp
 
 * SUPPLIES AND PERIPHERY
 vdda vdda 0 {vdd}
@@ -47,6 +50,73 @@ xw_out fcf_out 0 cparasitic c=20f
 xsar fcf_out vddh 0 sar_load
 rdc_fcf fcf_out fcf_sum 50k
 idc_fcf 0 fcf_sum dc {ishift}
+
+* VPRE BUFFER, reservoir and the average pre-charge current of a running frame
+xvpre_buffer xbias.vpretap vpre_y vpre_x xbias.pref vdda 0 bias_vpre
+vprobe_vpre vpre_x vpre_y dc 0 ac 0
+iprobe_vpre 0 vpre_x dc 0 ac 0
+xvpre_c1 vpre_y 0 cap_cmim w=91u l=91u
+xvpre_c2 vpre_y 0 cap_cmim w=91u l=91u
+xvpre_c3 vpre_y 0 cap_cmim w=91u l=91u
+xvpre_c4 vpre_y 0 cap_cmim w=91u l=91u
+xvpre_w vpre_y 0 cparasitic c=20f
+xvpre_gen vpre_gen vpre_gen vdda vdda sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xvpre_rgen vpre_gen 0 0 rppd w=0.5u l=290u
+xvpre_load vpre_y vpre_gen vdda vdda sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 4.2 uA
+
+* VDUMP BUFFER, reservoir, no injection current
+xvdump_buffer vcsa vdump_y vdump_x xbias.pref xbias.ncore vdda 0 bias_vdump
+vprobe_vdump vdump_x vdump_y dc 0 ac 0
+iprobe_vdump 0 vdump_x dc 0 ac 0
+xvdump_c1 vdump_y 0 cap_cmim w=90u l=90u
+xvdump_w vdump_y 0 cparasitic c=20f
+
+* TUNE COPIES, each with its line capacitance and the replica's current
+xcopy_source vcsa csab_y csab_x ib_tune vdda 0 tune_source_copy
+vprobe_csab csab_x csab_y dc 0 ac 0
+iprobe_csab 0 csab_x dc 0 ac 0
+xcsab_c1 csab_y 0 cap_cmim w=45u l=45u
+xcsab_c2 csab_y 0 cap_cmim w=45u l=45u
+xcsab_c3 csab_y 0 cap_cmim w=45u l=45u
+xcsab_c4 csab_y 0 cap_cmim w=45u l=45u
+xcsab_load csab_y 0 0 rppd w=0.5u l=140u ; 8.5 uA
+xcopy_sink vfcf fcfb_y fcfb_x ib_tune vdda 0 tune_sink_copy
+vprobe_fcfb fcfb_x fcfb_y dc 0 ac 0
+iprobe_fcfb 0 fcfb_x dc 0 ac 0
+xfcfb_c1 fcfb_y 0 cap_cmim w=45u l=45u
+xfcfb_c2 fcfb_y 0 cap_cmim w=45u l=45u
+xfcfb_c3 fcfb_y 0 cap_cmim w=45u l=45u
+xfcfb_c4 fcfb_y 0 cap_cmim w=45u l=45u
+xfcfb_load vdda fcfb_y 0 rppd w=0.5u l=158u ; 8.5 uA
+
+* TUNE LOOP
+* The switched capacitor is averaged: 1/(f 2 C_half) = 31 kOhm at 25 MHz from x to 2 vfcf - vcsa, the
+* level that its charge packets see. The copies are second instances with their own lines.
+xtune_copy_source vcsa tune_csab tune_csab ib_tune vdda 0 tune_source_copy
+xtune_copy_sink vfcf tune_fcfb tune_fcfb ib_tune vdda 0 tune_sink_copy
+xtune_cs1 tune_csab 0 cap_cmim w=45u l=45u
+xtune_cs2 tune_csab 0 cap_cmim w=45u l=45u
+xtune_cs3 tune_csab 0 cap_cmim w=45u l=45u
+xtune_cs4 tune_csab 0 cap_cmim w=45u l=45u
+xtune_cf1 tune_fcfb 0 cap_cmim w=45u l=45u
+xtune_cf2 tune_fcfb 0 cap_cmim w=45u l=45u
+xtune_cf3 tune_fcfb 0 cap_cmim w=45u l=45u
+xtune_cf4 tune_fcfb 0 cap_cmim w=45u l=45u
+xtune_stand tune_csab tune_fcfb 0 rppd w=0.5u l=480u
+xtune_rep1 tune_csab tune_mid tune_vt vddh 0 rin
+xtune_rep2 tune_mid tune_sum tune_vt vddh 0 rin
+xtune_cx tune_sum 0 cap_cmim w=36u l=36u
+etune_low tune_low 0 poly(2) tune_fcfb 0 tune_csab 0 0 2 -1
+xtune_sc tune_sum tune_low 0 rppd w=0.5u l=59.5u
+xtune_amp tune_fcfb tune_sum tune_x ib_tune vdda vddh 0 tune_amp
+vprobe_tune tune_x tune_vt dc 0 ac 0
+iprobe_tune 0 tune_x dc 0 ac 0
+xtune_l1 tune_vt tune_l1 0 rppd w=0.5u l=200u
+xtune_l2 tune_l1 tune_l2 0 rppd w=0.5u l=200u
+xtune_lc1 tune_l2 0 cap_cmim w=8.2u l=8.2u
+xtune_l3 tune_l2 tune_l3 0 rppd w=0.5u l=200u
+xtune_l4 tune_l3 tune_line 0 rppd w=0.5u l=200u
+xtune_lc2 tune_line 0 cap_cmim w=16u l=16u
 
 .control
 set wr_singlescale
@@ -157,7 +227,111 @@ let ix2 = i(vprobe_fcf)
 wrdata loop_fcf_high.dat {$voltage_run}.vx1 {$voltage_run}.ix1 vx2 ix2
 alter @iprobe_fcf[acmag] = 0
 
-* The reference buffers and the tune loop are not probed yet, so the figure stays open.
-echo loops = 8
+* VPRE BUFFER
+alterparam iforce = 0
+alterparam ishift = 0
+reset
+op
+let level = v(vpre_x)
+echo level_vpre = $&level
+alter @vprobe_vpre[acmag] = 1
+alter @iprobe_vpre[acmag] = 0
+ac dec 40 10 10g
+let vx1 = v(vpre_x)
+let ix1 = i(vprobe_vpre)
+set voltage_run = $curplot
+alter @vprobe_vpre[acmag] = 0
+alter @iprobe_vpre[acmag] = 1
+ac dec 40 10 10g
+let vx2 = v(vpre_x)
+let ix2 = i(vprobe_vpre)
+wrdata loop_vpre.dat {$voltage_run}.vx1 {$voltage_run}.ix1 vx2 ix2
+alter @iprobe_vpre[acmag] = 0
+
+* VDUMP BUFFER
+alterparam iforce = 0
+alterparam ishift = 0
+reset
+op
+let level = v(vdump_x)
+echo level_vdump = $&level
+alter @vprobe_vdump[acmag] = 1
+alter @iprobe_vdump[acmag] = 0
+ac dec 40 10 10g
+let vx1 = v(vdump_x)
+let ix1 = i(vprobe_vdump)
+set voltage_run = $curplot
+alter @vprobe_vdump[acmag] = 0
+alter @iprobe_vdump[acmag] = 1
+ac dec 40 10 10g
+let vx2 = v(vdump_x)
+let ix2 = i(vprobe_vdump)
+wrdata loop_vdump.dat {$voltage_run}.vx1 {$voltage_run}.ix1 vx2 ix2
+alter @iprobe_vdump[acmag] = 0
+
+* VCSA COPY
+alterparam iforce = 0
+alterparam ishift = 0
+reset
+op
+let level = v(csab_x)
+echo level_copy_vcsa = $&level
+alter @vprobe_csab[acmag] = 1
+alter @iprobe_csab[acmag] = 0
+ac dec 40 100 10g
+let vx1 = v(csab_x)
+let ix1 = i(vprobe_csab)
+set voltage_run = $curplot
+alter @vprobe_csab[acmag] = 0
+alter @iprobe_csab[acmag] = 1
+ac dec 40 100 10g
+let vx2 = v(csab_x)
+let ix2 = i(vprobe_csab)
+wrdata loop_copy_vcsa.dat {$voltage_run}.vx1 {$voltage_run}.ix1 vx2 ix2
+alter @iprobe_csab[acmag] = 0
+
+* VFCF COPY
+alterparam iforce = 0
+alterparam ishift = 0
+reset
+op
+let level = v(fcfb_x)
+echo level_copy_vfcf = $&level
+alter @vprobe_fcfb[acmag] = 1
+alter @iprobe_fcfb[acmag] = 0
+ac dec 40 100 10g
+let vx1 = v(fcfb_x)
+let ix1 = i(vprobe_fcfb)
+set voltage_run = $curplot
+alter @vprobe_fcfb[acmag] = 0
+alter @iprobe_fcfb[acmag] = 1
+ac dec 40 100 10g
+let vx2 = v(fcfb_x)
+let ix2 = i(vprobe_fcfb)
+wrdata loop_copy_vfcf.dat {$voltage_run}.vx1 {$voltage_run}.ix1 vx2 ix2
+alter @iprobe_fcfb[acmag] = 0
+
+* TUNE LOOP
+alterparam iforce = 0
+alterparam ishift = 0
+reset
+op
+let level = v(tune_x)
+echo level_tune = $&level
+alter @vprobe_tune[acmag] = 1
+alter @iprobe_tune[acmag] = 0
+ac dec 40 10 10g
+let vx1 = v(tune_x)
+let ix1 = i(vprobe_tune)
+set voltage_run = $curplot
+alter @vprobe_tune[acmag] = 0
+alter @iprobe_tune[acmag] = 1
+ac dec 40 10 10g
+let vx2 = v(tune_x)
+let ix2 = i(vprobe_tune)
+wrdata loop_tune.dat {$voltage_run}.vx1 {$voltage_run}.ix1 vx2 ix2
+alter @iprobe_tune[acmag] = 0
+
+echo loops = 10
 .endc
 .end

@@ -117,8 +117,7 @@ xcpre1 vpre vssa cap_cmim w=91u l=91u
 xcpre2 vpre vssa cap_cmim w=91u l=91u
 xcpre3 vpre vssa cap_cmim w=91u l=91u
 xcpre4 vpre vssa cap_cmim w=91u l=91u
-xcdump1 vdump vssa cap_cmim w=90u l=90u
-xcdump2 vdump vssa cap_cmim w=90u l=90u
+xcdump vdump vssa cap_cmim w=90u l=90u
 .ends bias
 
 * VPRE BUFFER
@@ -152,6 +151,6 @@ xmpo gate load vdda vdda sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u 
 xmsink out gate lift vssa sg13_lv_nmos w=2u l=0.25u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmlift lift lift vssa vssa sg13_lv_nmos w=2u l=0.25u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmsource out pref vdda vdda sg13_lv_pmos w=12u l=8u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
-xcc gate out cap_cmim w=40u l=40u
+xcc gate out cap_cmim w=82u l=82u ; 10 pF against the 12 pF line, for 60 deg with the sink at 1 uA
 xw1 gate vssa cparasitic c=10f
 .ends bias_vdump

@@ -5,12 +5,12 @@ xmbias ib ib vssa vssa sg13_lv_nmos w=10u l=2u ng=5 ad=3.4p as=3.4p pd=20.68u ps
 
 * VCSA AND VFCF COPIES
 * The replica and the switched capacitor draw 8 uA at lock, far more than the quiet lines can give.
-xcsacopy vcsa csab ib vdda vssa tune_source_copy
+xcsacopy vcsa csab csab ib vdda vssa tune_source_copy
 xcsab1 csab vssa cap_cmim w=45u l=45u
 xcsab2 csab vssa cap_cmim w=45u l=45u
 xcsab3 csab vssa cap_cmim w=45u l=45u
 xcsab4 csab vssa cap_cmim w=45u l=45u
-xfcfcopy vfcf fcfb ib vdda vssa tune_sink_copy
+xfcfcopy vfcf fcfb fcfb ib vdda vssa tune_sink_copy
 xfcfb1 fcfb vssa cap_cmim w=45u l=45u
 xfcfb2 fcfb vssa cap_cmim w=45u l=45u
 xfcfb3 fcfb vssa cap_cmim w=45u l=45u
@@ -24,7 +24,7 @@ xrstand csab fcfb vssa rppd w=0.5u l=480u ; 0.5 uA
 xreplica1 csab mid vt vddh vssa rin
 xreplica2 mid x vt vddh vssa rin
 xwmid mid vssa cparasitic c=5f
-xcx1 x vssa cap_cmim w=51u l=51u ; 3.9 pF holds the ripple on x near 10 mV
+xcx1 x vssa cap_cmim w=36u l=36u ; 1.9 pF keeps the pole of x near 5 MHz, with 20 mV of ripple
 
 * SWITCHED CAPACITORS
 * Two halves of C_sc work on opposite phases of the clock divided by four. Each is charged to
@@ -94,12 +94,16 @@ xstop1p stopped run1 vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17
 xstop2p stopped run2 vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xstop1n stopped run1 stopm vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xstop2n stopm run2 vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xrstart x start vssa rppd w=0.5u l=214u ; holds the replica near its lock at typical
+xrstart x start vssa rppd w=0.5u l=211u ; holds the replica near its lock at typical
 xmstart start stopped vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* The copies of vcsa and vfcf carry about 8 uA once the clock runs. A second path gives
-* them that current while it is stopped, so that they do not step when it starts.
-xrstart2 csab start2 vssa rppd w=1u l=57.6u
+* The copies of vcsa and vfcf carry 8 uA once the clock runs. While it is stopped the replica
+* takes 4 uA of it into the start resistor, and two more paths give each copy the rest, so
+* that neither steps when the clock starts. A step of either moves the trim's gate drive and
+* so the lock by about 0.2 % per mV.
+xrstart2 csab start2 vssa rppd w=1u l=124u
 xmstart2 start2 stopped fcfb vssa sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xrstart3 vdda start3 vssa rppd w=0.5u l=336u
+xmstart3 start3 stopped fcfb vssa sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * LEVEL SHIFT
 xls1 p1 d1b p1h vddh vssa tune_shift
@@ -173,18 +177,18 @@ xrpu7 pu6 pu7 vssa rppd w=0.5u l=100u
 xrpu8 pu7 vt vssa rppd w=0.5u l=100u
 
 * INTEGRATING CAPACITOR
-* Miller around the output stage. The series resistor puts a zero near 4 MHz, below the
+* Miller around the output stage. The series resistor puts a zero near 3 MHz, below the
 * loop crossover, which keeps the faster integrator from ringing.
-xrzero vt zero vssa rppd w=0.5u l=120u
+xrzero vt zero vssa rppd w=0.5u l=180u
 xcint zero y cap_cmim w=20u l=20u
 
 .ends tune_amp
 
 * The pass device sources, with Miller compensation from its gate, because the 12 pF line would
 * otherwise make a second pole as low as the amplifier's own.
-.subckt tune_source_copy in out ib vdda vssa
+.subckt tune_source_copy in sense out ib vdda vssa
 xmtail tail ib vssa vssa sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; 1 uA
-xmp load out tail vssa sg13_lv_nmos w=5u l=2u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; gm/ID 17 at L 2u
+xmp load sense tail vssa sg13_lv_nmos w=5u l=2u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; gm/ID 17 at L 2u
 xmn gate in tail vssa sg13_lv_nmos w=5u l=2u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 xmd load load vdda vdda sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmo gate load vdda vdda sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
@@ -192,9 +196,9 @@ xmpass out gate vdda vdda sg13_lv_pmos w=16u l=1u ng=1 ad=5.44p as=5.44p pd=32.6
 xcc gate out cap_cmim w=45u l=45u
 .ends tune_source_copy
 
-.subckt tune_sink_copy in out ib vdda vssa
+.subckt tune_sink_copy in sense out ib vdda vssa
 xmtail tail ib vssa vssa sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; 1 uA
-xmp load out tail vssa sg13_lv_nmos w=5u l=2u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+xmp load sense tail vssa sg13_lv_nmos w=5u l=2u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 xmn gate in tail vssa sg13_lv_nmos w=5u l=2u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 xmd load load vdda vdda sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmo gate load vdda vdda sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
