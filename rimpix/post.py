@@ -123,9 +123,16 @@ def transfer(values, folder):
 
 
 def supply(values, folder):
+    """Output shift and the largest move of vfcf and vpre within the frame of the step, over every instant."""
     stepped = series(values, "stepped")
     quiet = series(values, "quiet", stepped.size)
-    return {"shift_mv": 1e3 * measure.worst_shift(stepped, quiet)}
+    vfcf = series(values, "vfcf_move", stepped.size)
+    vpre = series(values, "vpre_move", stepped.size)
+    return {
+        "shift_mv": 1e3 * measure.worst_shift(stepped, quiet),
+        "vfcf_move_uv": 1e6 * float(np.max(np.abs(vfcf))),
+        "vpre_move_uv": 1e6 * float(np.max(np.abs(vpre))),
+    }
 
 
 def settle(values, folder):
@@ -143,19 +150,27 @@ def power(values, folder):
 
 
 def startup(values, folder):
-    """Each supply-ramp case is written as startup_NAME.dat: time, then every bias current and reference."""
+    """Each supply-ramp case is written as startup_NAME.dat: time, then every signal that must come up, each
+    with a nonzero final value. The settle time of a case is that of its slowest signal, after the end of the
+    later ramp; each signal's worst case over the cases is printed as well."""
     times = {}
+    signals = {}
     for path in sorted(Path(folder).glob("startup_*.dat")):
         header, table = read_columns(path, None)
         name = path.stem[len("startup_"):]
         ramp_end = need(values, f"ramp_end_{name}")[0]
-        times[name] = max(measure.settle_time(table[:, 0], table[:, column], ramp_end)
-                          for column in range(1, table.shape[1]))
+        settles = [measure.settle_time(table[:, 0], table[:, column], ramp_end)
+                   for column in range(1, table.shape[1])]
+        times[name] = max(settles)
+        for label, settle in zip(header[1:], settles):
+            key = re.sub(r"[^A-Za-z0-9]+", "_", label).strip("_").lower()
+            signals[key] = max(signals.get(key, 0.0), settle)
     expected = int(need(values, "cases")[0])
     if len(times) != expected:
         raise MeasureError(f"{len(times)} start-up records, {expected} expected")
     figures = {f"{name}_us": 1e6 * value for name, value in times.items()}
-    figures["settle_us"] = max(figures.values())
+    figures.update({f"signal_{key}_us": 1e6 * value for key, value in signals.items()})
+    figures["settle_us"] = max(1e6 * value for value in times.values())
     return figures
 
 

@@ -35,9 +35,9 @@ xmpdac3 ib_dac pcore vdda vdda sg13_lv_pmos w=6u l=2u ng=1 ad=2.04p as=2.04p pd=
 xmpdac4 ib_dac pcore vdda vdda sg13_lv_pmos w=6u l=2u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 
 * REFERENCE CORE
-xmpa da pref vdda vdda sg13_lv_pmos w=32u l=8u ng=1 ad=10.88p as=10.88p pd=64.68u ps=64.68u ; gm/ID 12, 2.5 uA, long against 1/f
-xmpb db pref vdda vdda sg13_lv_pmos w=32u l=8u ng=1 ad=10.88p as=10.88p pd=64.68u ps=64.68u
-xmpstring ds pref vdda vdda sg13_lv_pmos w=32u l=8u ng=1 ad=10.88p as=10.88p pd=64.68u ps=64.68u
+xmpa da pref vdda vdda sg13_lv_pmos w=16u l=4u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u ; gm/ID 12, 2.5 uA, long against 1/f
+xmpb db pref vdda vdda sg13_lv_pmos w=16u l=4u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xmpstring ds pref vdda vdda sg13_lv_pmos w=16u l=4u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
 * Cascodes hold all three drains near vdda - 0.17 V to raise the string current's supply rejection.
 xmpcasa nodea vcp da vdda sg13_lv_pmos w=16u l=1u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
 xmpcasb nodeb vcp db vdda sg13_lv_pmos w=16u l=1u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
@@ -69,7 +69,7 @@ xr2h r2a7 vssa vssa rppd w=0.5u l=98u
 * The reference amplifier's tail is a cascoded copy of the reference current, not of the constant-gm
 * core, whose current follows vdda by about 70 %/V. A tail that moves with vdda shifts the amplifier's
 * balance and so the string current. The cascode bias stays on the core, which starts on its own.
-xmpself dself pref vdda vdda sg13_lv_pmos w=16u l=8u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u ; 1.3 uA
+xmpself dself pref vdda vdda sg13_lv_pmos w=8u l=4u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; 1.3 uA
 xmpcself nself vcp dself vdda sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; the tail's own variation is what moves the string
 xmnself nself nself vssa vssa sg13_lv_nmos w=3u l=2u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 
@@ -78,9 +78,9 @@ xmnself nself nself vssa vssa sg13_lv_nmos w=3u l=2u ng=1 ad=1.02p as=1.02p pd=6
 * leave the pair no drain headroom under the diode-connected load.
 xmnrefp refload r2a1 reftail vssa sg13_lv_nmos w=15u l=6u ng=1 ad=5.1p as=5.1p pd=30.68u ps=30.68u ; long, its drains follow vdda and DIBL sets the amplifier's supply rejection
 xmnrefn pref r1a1 reftail vssa sg13_lv_nmos w=15u l=6u ng=1 ad=5.1p as=5.1p pd=30.68u ps=30.68u
-xmprefd refload refload vdda vdda sg13_lv_pmos w=8u l=8u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; current density of the core devices, so its output rests at the diode level
-xmprefo pref refload vdda vdda sg13_lv_pmos w=8u l=8u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xmnreft reftail nself vssa vssa sg13_lv_nmos w=3u l=2u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xmprefd refload refload vdda vdda sg13_lv_pmos w=8u l=4u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; current density of the core devices, so its output rests at the diode level
+xmprefo pref refload vdda vdda sg13_lv_pmos w=8u l=4u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmnreft reftail nself vssa vssa sg13_lv_nmos w=6u l=2u ng=2 ad=1.02p as=1.02p pd=8.04u ps=8.04u ; 2.6 uA, which slews the reference's gate line within the start-up time
 xcref pref vdda cap_cmim w=30u l=30u
 
 * REFERENCE START-UP
@@ -100,11 +100,12 @@ xrs3 vpretap vssa vssa rppd w=0.5u l=145u
 * QUIET LINES
 xrfcsa vcsatap vcsa vssa rppd w=0.5u l=20u
 * vfcf moves the output within a frame, so its line is filtered at 1.5 us. A supply step then reaches it
-* at an eighth of its final size by the end of the frame. vcsa is held in the pixel and needs less.
-xrffcf vfcftap vfcf vssa rppd w=0.5u l=200u
+* at an eighth of its final size by the end of the frame. The filter is 1 MOhm of rhigh on 1.5 pF,
+* because the string charges the capacitor at start-up and a larger one holds the whole string back.
+* vcsa is held in the pixel and needs less.
+xrffcf vfcftap vfcf vssa rhigh w=0.5u l=368u
 xccsa vcsa vssa cap_cmim w=42u l=42u
-xcfcf1 vfcf vssa cap_cmim w=70u l=70u
-xcfcf2 vfcf vssa cap_cmim w=70u l=70u
+xcfcf vfcf vssa cap_cmim w=31.6u l=31.6u
 xcpre vpretap vssa cap_cmim w=15u l=15u
 
 * BUFFERS
@@ -122,16 +123,16 @@ xcdump vdump vssa cap_cmim w=90u l=90u
 
 * VPRE BUFFER
 * The line sits at 0.20 V, so the pair is PMOS, and the pass device sinks, because every pre-charge
-* drives charge into vpre. The 40 pF Miller capacitor sets a 60 kHz loop, which keeps the buffer's own noise
+* drives charge into vpre. The 40 pF Miller capacitor sets a 150 kHz loop, which keeps the buffer's own noise
 * on the reservoir under 30 uV, and lets the sink act as a diode to the pre-charge step.
 .subckt bias_vpre ref sense out pref vdda vssa
-xmtail tail pref vdda vdda sg13_lv_pmos w=12u l=8u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u ; 0.95 uA
+xmtail tail pref vdda vdda sg13_lv_pmos w=16u l=4u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u ; 2.5 uA, slews the Miller capacitor within the start-up time
 xmpp gate ref tail vdda sg13_lv_pmos w=32u l=8u ng=1 ad=10.88p as=10.88p pd=64.68u ps=64.68u ; gm/ID 21, large against 1/f
 xmpn load sense tail vdda sg13_lv_pmos w=32u l=8u ng=1 ad=10.88p as=10.88p pd=64.68u ps=64.68u
 xmnd load load vssa vssa sg13_lv_nmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmno gate load vssa vssa sg13_lv_nmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmsink out gate vssa vssa sg13_lv_nmos w=10u l=4u ng=2 ad=1.7p as=1.7p pd=12.04u ps=12.04u ; 5 uA at 0.2 V
-xmsource out pref vdda vdda sg13_lv_pmos w=12u l=8u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u ; keeps the sink on with the clock stopped
+xmsource out pref vdda vdda sg13_lv_pmos w=6u l=4u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; keeps the sink on with the clock stopped
 xcc1 gate out cap_cmim w=82u l=82u
 xcc2 gate out cap_cmim w=82u l=82u
 xcc3 gate out cap_cmim w=82u l=82u
@@ -150,7 +151,7 @@ xmpo gate load vdda vdda sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u 
 * The gate cannot fall below the tail near 0.3 V, so the sink stands on a diode that lifts its gate.
 xmsink out gate lift vssa sg13_lv_nmos w=2u l=0.25u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmlift lift lift vssa vssa sg13_lv_nmos w=2u l=0.25u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmsource out pref vdda vdda sg13_lv_pmos w=12u l=8u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+xmsource out pref vdda vdda sg13_lv_pmos w=6u l=4u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 xcc gate out cap_cmim w=82u l=82u ; 10 pF against the 12 pF line, for 60 deg with the sink at 1 uA
 xw1 gate vssa cparasitic c=10f
 .ends bias_vdump

@@ -63,10 +63,35 @@ def test_power_refuses_truncated_table(tmp_path):
     assert post.main(["power", str(tmp_path)]) == 1
 
 
+def supply_log(path, moves_fcf, moves_pre):
+    text = "stepped0 = 0.5003\nquiet0 = 0.5\nstepped1 = 0.4991\nquiet1 = 0.5\n"
+    text += "".join(f"vfcf_move{k} = {value}\n" for k, value in enumerate(moves_fcf))
+    text += "".join(f"vpre_move{k} = {value}\n" for k, value in enumerate(moves_pre))
+    (path / "run.log").write_text(text)
+
+
 def test_supply_picks_worst_instant(tmp_path, capsys):
-    (tmp_path / "run.log").write_text("stepped0 = 0.5003\nquiet0 = 0.5\nstepped1 = 0.4991\nquiet1 = 0.5\n")
+    supply_log(tmp_path, [30e-6, -41e-6], [2e-3, 5e-4])
     assert post.main(["supply", str(tmp_path)]) == 0
-    assert capsys.readouterr().out.strip() == "shift_mv = 0.9"
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert float(figures["shift_mv"]) == pytest.approx(0.9)
+    assert float(figures["vfcf_move_uv"]) == pytest.approx(41.0)
+    assert float(figures["vpre_move_uv"]) == pytest.approx(2000.0)
+
+
+def test_supply_worst_move_in_either_order(tmp_path, capsys):
+    supply_log(tmp_path, [-41e-6, 30e-6], [5e-4, 2e-3])
+    assert post.main(["supply", str(tmp_path)]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert float(figures["vfcf_move_uv"]) == pytest.approx(41.0)
+    assert float(figures["vpre_move_uv"]) == pytest.approx(2000.0)
+
+
+def test_supply_needs_every_reference_move(tmp_path):
+    supply_log(tmp_path, [30e-6], [2e-3, 5e-4])
+    assert post.main(["supply", str(tmp_path)]) == 1
+    supply_log(tmp_path, [30e-6, 41e-6], [])
+    assert post.main(["supply", str(tmp_path)]) == 1
 
 
 def test_transfer_reports_least_slope_and_csa_floor(tmp_path, capsys):
@@ -164,3 +189,46 @@ def test_noise_run_known_terms(monkeypatch, capsys):
 def test_noise_needs_temperature(monkeypatch):
     monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
     assert post.main(["noise", str(CASES / "noise_run")]) == 1
+
+
+def write_startup(folder, name, ramp_end, settle, final=0.5):
+    # a first-order rise to final that enters its 1 % band settle seconds after ramp_end, and a current at rest
+    time = np.linspace(0, ramp_end + 40e-6, 4001)
+    tau = settle / math.log(100)
+    level = np.where(time < ramp_end, 0.0, final * (1 - np.exp(-(time - ramp_end) / tau)))
+    current = np.full(time.size, 1e-5)
+    rows = "\n".join(f"{t:.6e} {v:.9e} {c:.6e}" for t, v, c in zip(time, level, current))
+    (folder / f"startup_{name}.dat").write_text("time vfcf i(vm_csa)\n" + rows + "\n")
+
+
+def test_startup_known_settle_and_worst_case(tmp_path, capsys):
+    write_startup(tmp_path, "vdda_first", 2.2e-6, 3e-6)
+    write_startup(tmp_path, "vddh_first", 2.2e-6, 7e-6)
+    (tmp_path / "run.log").write_text("ramp_end_vdda_first = 2.2e-6\nramp_end_vddh_first = 2.2e-6\ncases = 2\n")
+    assert post.main(["startup", str(tmp_path)]) == 0
+    figures = {name: float(value) for name, value in
+               (line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())}
+    assert figures["vdda_first_us"] == pytest.approx(3.0, abs=0.05)
+    assert figures["vddh_first_us"] == pytest.approx(7.0, abs=0.05)
+    assert figures["signal_vfcf_us"] == pytest.approx(7.0, abs=0.05)
+    assert figures["signal_i_vm_csa_us"] == 0.0
+    assert figures["settle_us"] == figures["vddh_first_us"]
+
+
+def test_startup_worst_case_in_either_order(tmp_path, capsys):
+    write_startup(tmp_path, "vdda_first", 2.2e-6, 7e-6)
+    write_startup(tmp_path, "vddh_first", 2.2e-6, 3e-6)
+    (tmp_path / "run.log").write_text("ramp_end_vdda_first = 2.2e-6\nramp_end_vddh_first = 2.2e-6\ncases = 2\n")
+    assert post.main(["startup", str(tmp_path)]) == 0
+    figures = {name: float(value) for name, value in
+               (line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())}
+    assert figures["settle_us"] == pytest.approx(7.0, abs=0.05)
+    assert figures["signal_vfcf_us"] == pytest.approx(7.0, abs=0.05)
+
+
+def test_startup_needs_every_case_and_its_ramp(tmp_path):
+    write_startup(tmp_path, "vdda_first", 2.2e-6, 3e-6)
+    (tmp_path / "run.log").write_text("ramp_end_vdda_first = 2.2e-6\ncases = 2\n")
+    assert post.main(["startup", str(tmp_path)]) == 1
+    write_startup(tmp_path, "vddh_first", 2.2e-6, 3e-6)
+    assert post.main(["startup", str(tmp_path)]) == 1
