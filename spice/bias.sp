@@ -132,7 +132,7 @@ xmpn load sense tail vdda sg13_lv_pmos w=32u l=8u ng=1 ad=10.88p as=10.88p pd=64
 xmnd load load vssa vssa sg13_lv_nmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmno gate load vssa vssa sg13_lv_nmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmsink out gate vssa vssa sg13_lv_nmos w=10u l=4u ng=2 ad=1.7p as=1.7p pd=12.04u ps=12.04u ; 5 uA at 0.2 V
-xmsource out pref vdda vdda sg13_lv_pmos w=6u l=4u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; keeps the sink on with the clock stopped
+xmsource out pref vdda vdda sg13_lv_pmos w=16u l=4u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u ; 2.5 uA keeps the sink on with the clock stopped and charges the reservoir at start-up
 xcc1 gate out cap_cmim w=82u l=82u
 xcc2 gate out cap_cmim w=82u l=82u
 xcc3 gate out cap_cmim w=82u l=82u
@@ -151,7 +151,7 @@ xmpo gate load vdda vdda sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u 
 * The gate cannot fall below the tail near 0.3 V, so the sink stands on a diode that lifts its gate.
 xmsink out gate lift vssa sg13_lv_nmos w=2u l=0.25u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmlift lift lift vssa vssa sg13_lv_nmos w=2u l=0.25u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmsource out pref vdda vdda sg13_lv_pmos w=6u l=4u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xmsource out pref vdda vdda sg13_lv_pmos w=16u l=4u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u ; 2.5 uA charges the line at start-up
 xcc gate out cap_cmim w=82u l=82u ; 10 pF against the 12 pF line, for 60 deg with the sink at 1 uA
 xw1 gate vssa cparasitic c=10f
 .ends bias_vdump
