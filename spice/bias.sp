@@ -38,7 +38,7 @@ xmpdac4 ib_dac pcore vdda vdda sg13_lv_pmos w=6u l=2u ng=1 ad=2.04p as=2.04p pd=
 xmpa da pref vdda vdda sg13_lv_pmos w=16u l=4u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u ; gm/ID 12, 2.5 uA, long against 1/f
 xmpb db pref vdda vdda sg13_lv_pmos w=16u l=4u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
 xmpstring ds pref vdda vdda sg13_lv_pmos w=16u l=4u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
-* Cascodes hold all three drains near vdda - 0.17 V to raise the string current's supply rejection.
+* Cascodes hold all three drains about 0.3 V under vdda to raise the string current's supply rejection.
 xmpcasa nodea vcp da vdda sg13_lv_pmos w=16u l=1u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
 xmpcasb nodeb vcp db vdda sg13_lv_pmos w=16u l=1u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
 xmpcass vcsatap vcp ds vdda sg13_lv_pmos w=16u l=1u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
@@ -70,7 +70,7 @@ xr2h r2a7 vssa vssa rppd w=0.5u l=98u
 * core, whose current follows vdda by about 70 %/V. A tail that moves with vdda shifts the amplifier's
 * balance and so the string current. The cascode bias stays on the core, which starts on its own.
 xmpself dself pref vdda vdda sg13_lv_pmos w=8u l=4u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; 1.3 uA
-xmpcself nself vcp dself vdda sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; the tail's own variation is what moves the string
+xmpcself nself vcp dself vdda sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmnself nself nself vssa vssa sg13_lv_nmos w=3u l=2u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 
 * REFERENCE AMPLIFIER
@@ -123,8 +123,8 @@ xcdump vdump vssa cap_cmim w=90u l=90u
 
 * VPRE BUFFER
 * The line sits at 0.20 V, so the pair is PMOS, and the pass device sinks, because every pre-charge
-* drives charge into vpre. The 40 pF Miller capacitor sets a 150 kHz loop, which keeps the buffer's own noise
-* on the reservoir under 30 uV, and lets the sink act as a diode to the pre-charge step.
+* drives charge into vpre. The 40 pF Miller capacitor keeps the buffer's own noise on the reservoir
+* near 30 uV and lets the sink act as a diode to the pre-charge step.
 .subckt bias_vpre ref sense out pref vdda vssa
 xmtail tail pref vdda vdda sg13_lv_pmos w=16u l=4u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u ; 2.5 uA, slews the Miller capacitor within the start-up time
 xmpp gate ref tail vdda sg13_lv_pmos w=32u l=8u ng=1 ad=10.88p as=10.88p pd=64.68u ps=64.68u ; gm/ID 21, large against 1/f
@@ -152,6 +152,6 @@ xmpo gate load vdda vdda sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u 
 xmsink out gate lift vssa sg13_lv_nmos w=2u l=0.25u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmlift lift lift vssa vssa sg13_lv_nmos w=2u l=0.25u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmsource out pref vdda vdda sg13_lv_pmos w=16u l=4u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u ; 2.5 uA charges the line at start-up
-xcc gate out cap_cmim w=82u l=82u ; 10 pF against the 12 pF line, for 60 deg with the sink at 1 uA
+xcc gate out cap_cmim w=82u l=82u ; 10 pF against the 12 pF line
 xw1 gate vssa cparasitic c=10f
 .ends bias_vdump
