@@ -63,7 +63,7 @@ foreach order 0 1
     end
     reset
     let ramp_end = 2u + 2*ramp_value
-    let stop = ramp_end + 12u
+    let stop = ramp_end + 16u
     tran 5n $&stop
     linearize vcsa vfcf vpre vdump vtune vddh pha_h s0_h rst_h injb_h i(vm_csa) i(vm_fcf) i(vm_tune) i(vm_dac)
     let s0_off = v(vddh) - v(s0_h)
