@@ -23,28 +23,27 @@ xc0_0 t0 p2 cap_cmim w=11.15u l=11.15u
 
 * GAIN ENABLES
 * Widths follow the capacitance, so every branch has the same time constant.
-xe3 p1 gain3 t3 vssa sg13_hv_nmos w=8u l=0.45u ng=2 ad=1.36p as=1.36p pd=10.72u ps=10.72u
-xe2 p1 gain2 t2 vssa sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xe1 p1 gain1 t1 vssa sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xe0 p1 gain0 t0 vssa sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xe3 p1 gain3 t3 vssa sg13_hv_nmos w=10.6u l=0.6u ng=2 ad=1.8p as=1.8p pd=11.28u ps=11.28u
+xe2 p1 gain2 t2 vssa sg13_hv_nmos w=5.3u l=0.6u ng=1 ad=1.8p as=1.8p pd=11.28u ps=11.28u
+xe1 p1 gain1 t1 vssa sg13_hv_nmos w=2.7u l=0.6u ng=1 ad=0.92p as=0.92p pd=6.08u ps=6.08u
+xe0 p1 gain0 t0 vssa sg13_hv_nmos w=1.4u l=0.6u ng=1 ad=0.48p as=0.48p pd=3.48u ps=3.48u
 
 * H-BRIDGE
-xa1 p1 pha x vssa sg13_hv_nmos w=5u l=0.45u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u  ; small, its charge lands on the summing node
-xa2 p2 pha out vssa sg13_hv_nmos w=10u l=0.45u ng=2 ad=1.7p as=1.7p pd=13.4u ps=13.4u
-xb1 p1 phb out vssa sg13_hv_nmos w=10u l=0.45u ng=2 ad=1.7p as=1.7p pd=13.4u ps=13.4u
-xb2 p2 phb x vssa sg13_hv_nmos w=5u l=0.45u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+xa1 p1 pha x vssa sg13_hv_nmos w=6.6u l=0.6u ng=1 ad=2.24p as=2.24p pd=13.88u ps=13.88u  ; small, its charge lands on the summing node
+xa2 p2 pha out vssa sg13_hv_nmos w=13.4u l=0.6u ng=2 ad=2.28p as=2.28p pd=14.08u ps=14.08u
+xb1 p1 phb out vssa sg13_hv_nmos w=13.4u l=0.6u ng=2 ad=2.28p as=2.28p pd=14.08u ps=14.08u
+xb2 p2 phb x vssa sg13_hv_nmos w=6.6u l=0.6u ng=1 ad=2.24p as=2.24p pd=13.88u ps=13.88u
 
 * RESET
-* The amplifier sits in unity gain through both steps. While the array is shorted
-* its plates are held on the summing node, so every pre-charge starts from vfcf,
-* and the pre-charge returns the plate charge into the amplifier output, not into
-* the vfcf line.
-xsh p1 fsh p2 vssa sg13_hv_nmos w=8u l=0.45u ng=2 ad=1.36p as=1.36p pd=10.72u ps=10.72u
-xh1 p1 fsh x vssa sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; carries only the parasitic charge
-xp1 p1 fpre out vssa sg13_hv_nmos w=12u l=0.45u ng=2 ad=2.04p as=2.04p pd=15.4u ps=15.4u  ; 0.2 kOhm
-xp2 p2 fpre vpre vssa sg13_hv_nmos w=12u l=0.45u ng=2 ad=2.04p as=2.04p pd=15.4u ps=15.4u
-xr1 x fsh out vssa sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xr2 x fpre out vssa sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* The amplifier sits in unity gain through both steps. While the array is shorted its plates are held on the
+* summing node, so every pre-charge starts from vfcf whatever the last frame held. The pre-charge then puts
+* p1 on vpre and p2 on the amplifier output, so the sample is a correlated double sample of the summing node.
+xsh p1 fsh p2 vssa sg13_hv_nmos w=10.6u l=0.6u ng=2 ad=1.8p as=1.8p pd=11.28u ps=11.28u
+xh1 p1 fsh x vssa sg13_hv_nmos w=1.4u l=0.6u ng=1 ad=0.48p as=0.48p pd=3.48u ps=3.48u  ; carries only the parasitic charge
+xp1 p1 fpre vpre vssa sg13_hv_nmos w=16u l=0.6u ng=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; 0.2 kOhm
+xp2 p2 fpre out vssa sg13_hv_nmos w=3u l=0.6u ng=1 ad=1.02p as=1.02p pd=7.28u ps=7.28u  ; 1 kOhm on purpose, a zero near the loop's crossover with the array
+xr1 x fsh out vssa sg13_hv_nmos w=1.4u l=0.6u ng=1 ad=0.48p as=0.48p pd=3.48u ps=3.48u
+xr2 x fpre out vssa sg13_hv_nmos w=4u l=0.6u ng=1 ad=1.36p as=1.36p pd=9.28u ps=9.28u  ; in the unity-gain loop, so no slower than the amplifier
 
 * AMPLIFIER
 xota x vfcf out ib vdda vssa fcf_ota

@@ -8,7 +8,7 @@ xr2 r1 r2 vssa rppd w=1u l=10u
 xr3 r2 m vssa rppd w=1u l=10u
 
 * SAMPLING SWITCH
-xs0 m s0 n vssa sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; 0.56 kOhm at vgs 2.0
+xs0 m s0 n vssa sg13_hv_nmos w=5.4u l=0.6u ng=1 ad=1.84p as=1.84p pd=11.48u ps=11.48u  ; 0.56 kOhm at vgs 2.0
 
 * TRIMMED SEGMENTS
 * The trim device sits on the summing-node side, so one end stays at vfcf and
