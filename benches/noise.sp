@@ -1,12 +1,14 @@
-rimpix noise: summing-node current noise at the integration operating point, estimated from .noise
-* The front end (sensor, CSA, R_in with S0 and trim, vcsa) drives the summing node, which a 0 V ammeter
-* holds at 0.5 V as the FCF amplifier would. The vfcf line's own noise reaches the summing node through the
-* amplifier's positive input, so it is read apart and added to the amplifier's input noise. A 1 GOhm noiseless resistor across the CSA
-* feedback gives the integrator a DC operating point; it acts below 2 kHz. The reference hold switch is
-* left on, so the vcsa line's noise reaches the CSA (pessimistic: in the frame it is sampled and removed by
-* the flip). The FCF amplifier is run alone in unity gain with its SAR-DAC load for its own noise.
+rimpix noise: ENC estimate from .noise at each instant of the frame, gated and sampled terms
+* ngspice has no periodic noise analysis, so every term is a .noise of the circuit as it stands at one
+* instant. The front end (sensor, CSA, R_in with S0 and trim) drives a summing node that a 0 V ammeter holds
+* at 0.5 V. The FCF runs twice, at the end of the pre-charge and in store with the SAR-DAC on.
+* Lower limits of the integrals, all printed: 1 kHz for the gated terms (|G(f)|^2 falls as f^2 below 1 MHz),
+* 1 kHz for the sampled pair (its weight falls as f^2 below 1 MHz) and 1 kHz for the terms that count once
+* (the zero level is taken afresh at least every millisecond).
 .param vtune_set={vddh < 2.4 ? 1.86 : (vddh > 2.6 ? 1.24 : 1.556)}
+.param store = 0
 .include spice/csa_core.sp
+.include spice/fcf.sp
 .include benches/lib/sar_load.sp
 
 * SUPPLIES AND PERIPHERY
@@ -15,12 +17,16 @@ vddh vddh 0 {vddh}
 xbias vcsa vfcf vpre vdump ib_csa ib_fcf ib_tune ib_dac vdda 0 bias
 xload_tune ib_tune ib_tune 0 0 sg13_lv_nmos w=10u l=2u ng=5 ad=3.4p as=3.4p pd=20.68u ps=20.68u
 xdac 0 0 0 0 0 0 0 0 vinj ib_dac vdda 0 inj_dac
+xw_vpre vpre 0 cparasitic c=20f
 vtune vtune 0 {vtune_set}
 
 * FRONT END
 xsensor det 0 cap_cmim w=8.165u l=8.165u
 iinput 0 det dc 0 ac 1
-xcore det vcsa csa_out 0 vddh vinj 0 vddh vdump ib_csa vdda 0 csa_core
+* The reference hold switch is open through the windows. Its gate sits in weak inversion, so the held node
+* keeps a DC path for the operating point while its own noise and the vcsa line's fall far below 1 kHz.
+vhold hold_gate 0 1.2
+xcore det vcsa csa_out 0 hold_gate vinj 0 vddh vdump ib_csa vdda 0 csa_core
 rdc det csa_out 1g noisy=0
 * At slow_cold gmin and source stepping fail here, and the transient fallback leaves the CSA railed. The
 * nodeset starts the search at the rest level and moves nothing at the solution.
@@ -30,48 +36,86 @@ vmeter sum virtual 0
 vvirtual virtual 0 0.5
 hsense sense 0 vmeter 1
 
-* FCF AMPLIFIER IN UNITY GAIN
-xota ota_out ota_in ota_out ib_fcf vdda 0 fcf_ota
-vota_in ota_in ota_ref dc 0 ac 1
-vota_ref ota_ref 0 0.5
-xsar ota_out vddh 0 sar_load
+* FCF AT ONE INSTANT
+* store = 0: end of the pre-charge, the amplifier in unity gain, p1 on vpre and p2 on its output.
+* store = 1: orientation B holding through the array, SAR-DAC tracking. The held summing node has no DC
+* path, so S0 is left on and R_in's input is tied to the output through 1 GOhm, noiseless. Its current is
+* then below 1 fA/rtHz above 1 kHz.
+* The pre-charge takes vpre from a stand-in (0.2 V, 20 kOhm, 50 pF), left out of the sum, because the
+* real line's own noise is taken once from the bias block.
+vfcf_ac fcf_ref vfcf dc 0 ac 1
+vpre_source vpre_set 0 0.2
+xrpre vpre_set vpre_standin 0 rppd w=1u l=77u
+xcpre vpre_standin 0 cap_cmim w=182u l=182u
+vphb phb 0 {store*vddh}
+vfpre fpre 0 {(1-store)*vddh}
+vs0 s0 0 {store*vddh}
+vsar sample 0 {store*vddh}
+xfcf hold fcf_out fcf_ref vpre_standin vtune vddh vddh vddh vddh s0 0 fpre 0 phb ib_fcf vdda 0 fcf
+rhold hold fcf_out 1g noisy=0
+xsar fcf_out sample 0 sar_load
+
+* UNIT CAPACITOR OF THE ARRAY, for C_FCF at the corner
+vunit unit 0 dc 0 ac 1
+xunit unit 0 cap_cmim w=11.15u l=11.15u
 
 .control
 set wr_singlescale
 set wr_vecnames
+set sqrnoise
+set filetype=ascii
+echo f_low_gated_hz = 1e3
+echo f_low_pair_hz = 1e3
+echo f_low_once_hz = 1e3
+echo pair_dt_s = 150e-9
+
+* OPERATING POINT AND CHARGE GAIN
 op
 let r_in = (v(csa_out) - v(virtual)) / i(vmeter)
 echo r_in = $&r_in
-
-* CHARGE GAIN, summing-node current per input charge once the CSA has integrated it
+let level = v(fcf_out)
+echo fcf_out_precharge_v = $&level
+let held = 1e3 * (v(xcore.ref) - v(vcsa))
+echo held_reference_offset_mv = $&held
+* summing-node current per input charge once the CSA has integrated it
 ac dec 20 1k 1g
 let gain_magnitude = mag(i(vmeter))
 meas ac gain_at_10k find gain_magnitude at=10k
 let charge_gain = gain_at_10k * 2 * pi * 10e3
 echo charge_gain = $&charge_gain
+let unit_current = mag(i(vunit))
+meas ac unit_at_10k find unit_current at=10k
+let c_fcf = 15 * unit_at_10k / (2 * pi * 10e3)
+echo c_fcf = $&c_fcf
 
-* FRONT-END CURRENT NOISE
-noise v(sense) iinput dec 40 1k 3g
+* GATED: FRONT-END CURRENT INTO THE SUMMING NODE
+noise v(sense) iinput dec 40 1k 3g 1
 setplot previous
-let front = onoise_spectrum
-wrdata front_noise.dat front
+write noise_front.raw
 
-* AMPLIFIER NOISE: input-referred and at its output
-noise v(ota_out) vota_in dec 40 1k 3g
+* GATED: AMPLIFIER AND VFCF LINE, INPUT-REFERRED FROM THE UNITY-GAIN PRE-CHARGE
+noise v(fcf_out) vfcf_ac dec 40 1k 3g 1
 setplot previous
-let input_referred = inoise_spectrum
-let at_output = onoise_spectrum
-wrdata ota_noise.dat input_referred at_output
+write noise_amplifier.raw
 
-* VFCF LINE NOISE
-noise v(vfcf) vota_in dec 40 1k 3g
+* SAMPLED: CAPACITOR VOLTAGE AT THE END OF THE PRE-CHARGE, ACROSS THE EIGHT-UNIT GROUP
+noise v(xfcf.p2,xfcf.t3) vfcf_ac dec 40 1k 3g 1
 setplot previous
-let line = onoise_spectrum
-wrdata vfcf_noise.dat line
+write noise_precharge.raw
 
-* CAPACITANCES OF THE FCF: the array at gain code 15, and the summing node's own load (amplifier gate,
-* switch junctions and wiring), estimated from the schematic
-echo c_fcf = 2.797e-12
-echo c_par = 0.10e-12
+* SAMPLED: VPRE LINE
+noise v(vpre) vfcf_ac dec 40 1k 3g 1
+setplot previous
+write noise_vpre.raw
+
+* SAMPLED: SAR-DAC PLATE IN STORE
+alterparam store = 1
+reset
+op
+let level = v(fcf_out)
+echo fcf_out_store_v = $&level
+noise v(xsar.top) vfcf_ac dec 40 1k 3g 1
+setplot previous
+write noise_store.raw
 .endc
 .end

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rimpix import measure
+from rimpix import enc, measure
 from rimpix.measure import MeasureError
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -202,52 +202,65 @@ def dac(values, folder):
 
 
 def noise(values, folder):
-    """ENC estimate: the front end's summing-node current noise and the noise at the FCF amplifier's inputs
-    (its own and the vfcf line's), weighted by the flip, plus the sampled kT/C terms of the pre-charge and the
-    SAR-DAC switch."""
-    _, front = read_columns(Path(folder) / "front_noise.dat", 2)
-    _, ota = read_columns(Path(folder) / "ota_noise.dat", 3)
-    _, line = read_columns(Path(folder) / "vfcf_noise.dat", 2)
-    charge_gain, r_in, c_fcf, c_par = need(values, "charge_gain", "r_in", "c_fcf", "c_par")
-    temperature = environment_float("SIGNOFF_TEMP")
-    freq = front[:, 0]
-    for table in (ota, line):
-        if table.shape[0] != freq.size or not np.allclose(table[:, 0], freq, rtol=1e-6):
+    """ENC estimate from the noise bench's spectra, every term printed. Gated terms: the front end's current
+    into the summing node, and the amplifier's and the vfcf line's input noise through R_in. Sampled terms:
+    the capacitor voltage at the end of the pre-charge and the SAR-DAC plate in store, whose shared part
+    (amplifier, bias lines) enters as the difference of the two samples, and the vpre line once."""
+    folder = Path(folder)
+    charge_gain, r_in, c_fcf = need(values, "charge_gain", "r_in", "c_fcf")
+    f_gated, f_pair, f_once, dt = need(values, "f_low_gated_hz", "f_low_pair_hz", "f_low_once_hz", "pair_dt_s")
+    if not (r_in > 0 and c_fcf > 0 and dt > 0):
+        raise MeasureError("R_in, C_FCF and the sample spacing must be positive")
+    shared = {"shared": ["xota", "xbias"]}
+
+    freq, front = enc.read_raw(folder / "noise_front.raw")
+    runs = {"front": front}
+    for name in ("amplifier", "precharge", "store", "vpre"):
+        run_freq, runs[name] = enc.read_raw(folder / f"noise_{name}.raw")
+        if run_freq.shape != freq.shape or not np.allclose(run_freq, freq, rtol=1e-6):
             raise MeasureError("the noise runs use different frequencies")
-    if not (r_in > 0 and c_fcf > 0 and c_par >= 0):
-        raise MeasureError("R_in and the capacitances must be positive")
-    input_referred, at_output = ota[:, 1], ota[:, 2]
-    # the vfcf line sits at the amplifier's positive input, so its noise adds to the amplifier's own
-    positive_input = np.sqrt(input_referred**2 + line[:, 1] ** 2)
-    feedback = c_fcf / (c_fcf + c_par)
-    bandwidth = measure.corner_frequency(freq, at_output / input_referred) * feedback
-    closed_loop = 1.0 / np.abs(1.0 + 1j * freq / bandwidth)
-    # the amplifier's voltage noise at the summing node, as the current that the integrator sees
-    ota_current = positive_input * np.abs(1.0 / r_in + 2j * np.pi * freq * (c_fcf + c_par)) * closed_loop
-    # in store the amplifier holds the output through the capacitor, with noise gain 1/feedback
-    store_density = positive_input / feedback * closed_loop
-    store_rms = math.sqrt(np.trapezoid(store_density**2, freq))
-    volts_per_electron = charge_gain * measure.ELECTRON * 50e-9 / c_fcf
+
+    # gated
+    front = enc.group_spectra(runs["front"], {"rin": ["xrin"]})
+    amplifier = enc.group_spectra(runs["amplifier"], {"amplifier": ["xota"], "line": ["xbias"]})
+    gain_squared = runs["amplifier"]["onoise_spectrum"] / runs["amplifier"]["inoise_spectrum"]
+    through_rin = 1.0 / (gain_squared * r_in**2)
     terms = {
-        "enc_front_e": measure.enc_electrons(freq, front[:, 1], charge_gain),
-        "enc_amplifier_e": measure.enc_electrons(freq, ota_current, charge_gain),
-        "enc_store_e": store_rms / volts_per_electron,
-        "enc_precharge_ktc_e": measure.ktc_electrons(c_fcf, temperature, volts_per_electron),
-        "enc_sar_ktc_e": measure.ktc_electrons(2.5e-12, temperature, volts_per_electron),
+        "enc_csa_e": enc.gated_electrons(freq, front["rest"], charge_gain, f_gated),
+        "enc_rin_e": enc.gated_electrons(freq, front["rin"], charge_gain, f_gated),
+        "enc_ota_rin_e": enc.gated_electrons(freq, amplifier["amplifier"] * through_rin, charge_gain, f_gated),
+        "enc_vfcf_rin_e": enc.gated_electrons(freq, amplifier["line"] * through_rin, charge_gain, f_gated),
     }
-    terms["enc_e"] = measure.quadrature(*terms.values())
-    terms["mv_per_photon_small_signal"] = 1e3 * volts_per_electron * measure.PHOTON_ELECTRONS
+
+    # sampled
+    precharge = enc.group_spectra(runs["precharge"], dict(shared, standin=["xrpre", "xcpre"]))
+    store = enc.group_spectra(runs["store"], shared)
+    volts = {
+        "pair": math.sqrt(enc.integrate(freq, enc.pair_density(precharge["shared"], store["shared"], freq, dt), f_pair)),
+        "precharge": enc.sampled_rms(freq, precharge["rest"], f_once),
+        "store": enc.sampled_rms(freq, store["rest"], f_once),
+        "vpre": enc.sampled_rms(freq, runs["vpre"]["onoise_spectrum"], f_once),
+    }
+    per_electron = enc.volts_per_electron(charge_gain, c_fcf)
+    for name, value in volts.items():
+        terms[f"enc_{name}_e"] = value / per_electron
+
+    gated = [terms[name] for name in ("enc_csa_e", "enc_rin_e", "enc_ota_rin_e", "enc_vfcf_rin_e")]
+    sampled = [terms[f"enc_{name}_e"] for name in volts]
+    terms["enc_gated_e"] = measure.quadrature(*gated)
+    terms["enc_sampled_e"] = measure.quadrature(*sampled)
+    terms["enc_e"] = measure.quadrature(*gated, *sampled)
+    for name, value in volts.items():
+        terms[f"{name}_uv"] = 1e6 * value
+    # one whole sample of each instant, for comparison with the 77 uV allowance
+    terms["precharge_sample_uv"] = 1e6 * math.sqrt(
+        enc.integrate(freq, precharge["shared"] + precharge["rest"], f_once))
+    terms["store_sample_uv"] = 1e6 * math.sqrt(enc.integrate(freq, store["shared"] + store["rest"], f_once))
+    terms["mv_per_photon_small_signal"] = 1e3 * per_electron * measure.PHOTON_ELECTRONS
+    terms["f_low_gated_hz"] = f_gated
+    terms["f_low_pair_hz"] = f_pair
+    terms["f_low_once_hz"] = f_once
     return terms
-
-
-def environment_float(name):
-    text = os.environ.get(name)
-    if text is None:
-        raise MeasureError(f"{name} is not set")
-    try:
-        return float(text)
-    except ValueError:
-        raise MeasureError(f"{name} is not a number: {text!r}") from None
 
 
 FIGURES = {

@@ -3,10 +3,11 @@
 * BIAS
 xmb0 ib ib vssa vssa sg13_lv_nmos w=16u l=1u ng=2 ad=2.72p as=2.72p pd=20.68u ps=20.68u  ; gm/ID 20 at L 1u, 10 uA
 xmb1 bp ib vssa vssa sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; 2.5 uA, 3.6 with its drain high
-xmpd bp bp vdda vdda sg13_lv_pmos w=6u l=0.5u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u  ; gm/ID 15 at L 0.5u
+xmpd bp bp vdda vdda sg13_lv_pmos w=3u l=2u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  ; long, so the two sources below it add little noise
+xcbp bp vdda cap_cmim w=26u l=26u  ; 1 pF, filters the noise of xmb1 and xmpd
 
 * INPUT PAIR
-xmt tail ib vssa vssa sg13_lv_nmos w=104u l=1u ng=13 ad=8.84p as=8.84p pd=54.7u ps=54.7u  ; 65 uA
+xmt tail ib vssa vssa sg13_lv_nmos w=96u l=1u ng=12 ad=8.16p as=8.16p pd=52.7u ps=52.7u  ; 60 uA
 xm1 m1 inn tail vssa sg13_lv_nmos w=36u l=0.5u ng=6 ad=4.08p as=4.08p pd=28.1u ps=28.1u  ; gm/ID 22 at 32 uA, 0.7 mS
 xm2 a inp tail vssa sg13_lv_nmos w=36u l=0.5u ng=6 ad=4.08p as=4.08p pd=28.1u ps=28.1u
 xm3 m1 m1 vdda vdda sg13_lv_pmos w=9u l=1u ng=2 ad=1.53p as=1.53p pd=10.4u ps=10.4u  ; gm/ID 6, so gm_load/gm_pair is 0.27
@@ -15,7 +16,7 @@ xm4 a m1 vdda vdda sg13_lv_pmos w=9u l=1u ng=2 ad=1.53p as=1.53p pd=10.4u ps=10.
 * SLEW BOOST
 * The common source rises when the inverting input jumps at the flip, and the
 * coupled gate then lifts a weak-inversion sink far above its rest current.
-xmtb tail boost vssa vssa sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; 1.3 uA at rest
+xmtb tail boost vssa vssa sg13_lv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; 5 uA at rest
 xcb tail boost cap_cmim w=16u l=16u  ; 0.38 pF
 xrb boost ib vssa rppd w=0.5u l=20u  ; 10 kOhm, 4 ns with the coupling cap
 
@@ -25,10 +26,11 @@ xrb boost ib vssa rppd w=0.5u l=20u  ; 10 kOhm, 4 ns with the coupling cap
 * and through xcf at high frequency.
 * The rest current follows the loop xms1, xms2, xmf, xmno, and no bias is held
 * on a capacitor, so a long sink leaves nothing to recover.
-xmps vg bp vdda vdda sg13_lv_pmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  ; 1.8 uA
+xmps vg bp vdda vdda sg13_lv_pmos w=1.5u l=2u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u  ; 1.5 uA
 xms2 vg vg vs vssa sg13_lv_nmos w=2u l=0.3u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; replica of xmf
+xcg vg vssa cap_cmim w=26u l=26u  ; 1 pF, keeps the noise of xmps and bp off the output
 xms1 vs vs vssa vssa sg13_lv_nmos w=1.2u l=0.3u ng=1 ad=0.41p as=0.41p pd=3.08u ps=3.08u  ; replica of xmno, 1/12
-xmpa gp bp vdda vdda sg13_lv_pmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  ; 1.8 uA
+xmpa gp bp vdda vdda sg13_lv_pmos w=1.5u l=2u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u  ; 1.5 uA, its noise drives the PMOS output
 xcf a gp cap_cmim w=12u l=12u  ; 0.22 pF, drives the PMOS output above the pole of gp
 xmf gp vg a vssa sg13_lv_nmos w=2u l=0.3u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmsa a ib vssa vssa sg13_lv_nmos w=3u l=1u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  ; takes back the current of xmf

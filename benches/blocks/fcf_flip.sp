@@ -27,15 +27,15 @@ xpb ibp ibp vdda vdda sg13_lv_pmos w=6u l=1u ng=1 ad=2.04p as=2.04p pd=12.68u ps
 xpm ib ibp vdda vdda sg13_lv_pmos w=6u l=1u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 xrb ibp 0 0 rppd w=1u l={rbias_l}
 
-* REFERENCES FROM VDDH, 40 PF ON VPRE AND 20 PF ON VFCF
-* Separate dividers, because the pre-charge kick on vpre must not reach vfcf
-* (vpre is buffered and vfcf is its own filtered tap in the bias block).
+* REFERENCES
+* vpre sits behind 20 kOhm of rppd on a 50 pF reservoir, as the slow periphery buffer would hold it, so
+* each pre-charge lifts it by about 16 mV. vfcf is its own divider from vddh on 20 pF.
 .param rsum_l = {vddh/100u/260*1u * (vddh < 2.4 ? 1/1.1 : (vddh > 2.6 ? 1/0.9 : 1))}
-xrt vddh vpre 0 rppd w=1u l={rsum_l*(vddh-0.8)/vddh}
-xrm vpre 0 0 rppd w=1u l={rsum_l*0.8/vddh}
+vpre_source vpre_set 0 0.2
+xrpre vpre_set vpre 0 rppd w=1u l=77u
+xcpre vpre 0 cap_cmim w=182u l=182u
 xrf vddh vfcf 0 rppd w=1u l={rsum_l*(vddh-0.5)/vddh}
 xrl vfcf 0 0 rppd w=1u l={rsum_l*0.5/vddh}
-xcpre vpre 0 cap_cmim w=163u l=163u
 xcfcf vfcf 0 cap_cmim w=115u l=115u
 
 * CSA STAND-IN
