@@ -91,6 +91,28 @@ def group_spectra(spectra, groups, tolerance=0.01):
 
 def integrate(freq, density, f_low):
     """Integral of a density (per Hz) from f_low to the last frequency, by the trapezoid rule in log f."""
+    freq, density = _checked(freq, density, f_low)
+    keep = freq > f_low
+    f = np.concatenate([[f_low], freq[keep]])
+    d = np.concatenate([[np.interp(f_low, freq, density)], density[keep]])
+    # density * f against ln f keeps the accuracy of a log-spaced sweep
+    return float(np.trapezoid(d * f, np.log(f)))
+
+
+def integrate_weighted(freq, densities, weight, f_low, period):
+    """Integral of weight(f, *densities) from f_low to the last frequency. The weights ripple with a period
+    in f that a log sweep of 40 points a decade undersamples above a few MHz, so the smooth densities are
+    interpolated (log-log) onto a grid of 32 points a period."""
+    densities = [_checked(freq, density, f_low)[1] for density in densities]
+    freq = np.asarray(freq, dtype=float)
+    grid = np.union1d(np.geomspace(f_low, freq[-1], 2000), np.arange(0.0, freq[-1], period / 32))
+    grid = grid[grid >= f_low]
+    floor = 1e-300
+    fine = [np.exp(np.interp(np.log(grid), np.log(freq), np.log(np.maximum(d, floor)))) for d in densities]
+    return float(np.trapezoid(weight(grid, *fine), grid))
+
+
+def _checked(freq, density, f_low):
     freq = np.asarray(freq, dtype=float)
     density = np.asarray(density, dtype=float)
     if freq.shape != density.shape or freq.size < 3:
@@ -99,11 +121,7 @@ def integrate(freq, density, f_low):
         raise MeasureError("a density is negative or not finite")
     if not freq[0] <= f_low < freq[-1]:
         raise MeasureError(f"the lower limit {f_low} Hz lies outside the spectrum")
-    keep = freq > f_low
-    f = np.concatenate([[f_low], freq[keep]])
-    d = np.concatenate([[np.interp(f_low, freq, density)], density[keep]])
-    # density * f against ln f keeps the accuracy of a log-spaced sweep
-    return float(np.trapezoid(d * f, np.log(f)))
+    return freq, density
 
 
 def window_weight(freq, window=50e-9, gap=10e-9):
@@ -123,6 +141,13 @@ def pair_density(first, second, freq, dt):
     return first + second - 2.0 * np.sqrt(first * second) * np.cos(2.0 * np.pi * np.asarray(freq) * dt)
 
 
+def pair_variance(freq, first, second, dt, f_low):
+    """Variance of the difference of two samples dt apart of the noise that they share."""
+    if not dt > 0:
+        raise MeasureError("the sample spacing must be positive")
+    return integrate_weighted(freq, [first, second], lambda f, a, b: pair_density(a, b, f, dt), f_low, 1 / dt)
+
+
 def gated_electrons(freq, current_density, charge_gain, f_low, window=50e-9, gap=10e-9):
     """ENC of a current density (A^2/Hz) into the summing node, gated by the two windows.
 
@@ -130,8 +155,9 @@ def gated_electrons(freq, current_density, charge_gain, f_low, window=50e-9, gap
     charge_gain * e * window in the signal window."""
     if not charge_gain > 0:
         raise MeasureError("charge gain must be positive")
-    charge = math.sqrt(integrate(freq, np.asarray(current_density) * window_weight(freq, window, gap), f_low))
-    return charge / (charge_gain * ELECTRON * window)
+    variance = integrate_weighted(freq, [current_density], lambda f, d: d * window_weight(f, window, gap), f_low,
+                                  1 / (window + gap))
+    return math.sqrt(variance) / (charge_gain * ELECTRON * window)
 
 
 def sampled_rms(freq, density, f_low):

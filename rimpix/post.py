@@ -236,7 +236,7 @@ def noise(values, folder):
     precharge = enc.group_spectra(runs["precharge"], dict(shared, standin=["xrpre", "xcpre"]))
     store = enc.group_spectra(runs["store"], shared)
     volts = {
-        "pair": math.sqrt(enc.integrate(freq, enc.pair_density(precharge["shared"], store["shared"], freq, dt), f_pair)),
+        "pair": math.sqrt(enc.pair_variance(freq, precharge["shared"], store["shared"], dt, f_pair)),
         "precharge": enc.sampled_rms(freq, precharge["rest"], f_once),
         "store": enc.sampled_rms(freq, store["rest"], f_once),
         "vpre": enc.sampled_rms(freq, runs["vpre"]["onoise_spectrum"], f_once),

@@ -142,25 +142,60 @@ def test_dac_needs_every_code(tmp_path):
     assert post.main(["dac", str(tmp_path)]) == 1
 
 
-def test_noise_run_known_terms(monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_TEMP", "27")
-    assert post.main(["noise", str(CASES / "noise_run")]) == 0
-    figures = {name: float(value) for name, value in
-               (line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())}
-    # R_in of 15 kOhm behind 100 fF of feedback, 50 ns windows: C_f sqrt(4kTR/T) / e
-    expected = 100e-15 * math.sqrt(4 * 1.380649e-23 * 300.15 * 15e3 / 50e-9) / 1.602176634e-19
-    assert figures["enc_front_e"] == pytest.approx(expected, rel=0.02)
-    # the gain is charge_gain e T / C_fcf per electron
-    volts_per_electron = 1 / (100e-15 * 15e3) * 1.602176634e-19 * 50e-9 / 2.8e-12
+def noise_figures(folder, capsys):
+    assert post.main(["noise", str(folder)]) == 0
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())}
+
+
+def test_noise_run_known_terms(capsys):
+    figures = noise_figures(CASES / "noise_run", capsys)
+    kt = 1.380649e-23 * 300.15
+    electron = 1.602176634e-19
+    # R_in of 15 kOhm behind 100 fF of CSA feedback, 50 ns windows: C_f sqrt(4kTR/T) / e
+    rin = 100e-15 * math.sqrt(4 * kt * 15e3 / 50e-9) / electron
+    assert figures["enc_rin_e"] == pytest.approx(rin, rel=0.02)
+    assert figures["enc_csa_e"] == pytest.approx(rin * math.sqrt(2), rel=0.02)
+    # 5 nV and 3 nV at the summing node drive their current through R_in only
+    assert figures["enc_ota_rin_e"] == pytest.approx(rin * 5e-9 / math.sqrt(4 * kt * 15e3), rel=0.02)
+    assert figures["enc_vfcf_rin_e"] == pytest.approx(rin * 3e-9 / math.sqrt(4 * kt * 15e3), rel=0.02)
+
+    def one_pole(density, corner):
+        return density * corner * (math.atan(10**9.5 / corner) - math.atan(1e3 / corner))
+
+    # the shared white noise is doubled by the pair, the rest of each sample counts once
+    assert figures["pair_uv"] == pytest.approx(1e6 * math.sqrt(2 * one_pole(64e-18, 50e6)), rel=0.01)
+    assert figures["precharge_uv"] == pytest.approx(1e6 * math.sqrt(one_pole(36e-18, 40e6)), rel=0.01)
+    assert figures["store_uv"] == pytest.approx(1e6 * math.sqrt(one_pole(16e-18, 30e6)), rel=0.01)
+    assert figures["vpre_uv"] == pytest.approx(1e6 * math.sqrt(one_pole(2500e-18, 1e5)), rel=0.01)
+    # the vpre stand-in of the pre-charge run is left out
+    assert figures["precharge_sample_uv"] == pytest.approx(
+        1e6 * math.sqrt(one_pole(64e-18, 50e6) + one_pole(36e-18, 40e6)), rel=0.01)
+    volts_per_electron = 6.66666667e8 * electron * 50e-9 / 2.8e-12
     assert figures["mv_per_photon_small_signal"] == pytest.approx(1e3 * volts_per_electron * 833, rel=1e-5)
-    assert figures["enc_precharge_ktc_e"] == pytest.approx(
-        math.sqrt(1.380649e-23 * 300.15 / 2.8e-12) / volts_per_electron, rel=1e-5)
-    # a white amplifier noise of 10 nV over 100 MHz, held with unit noise gain: 10 nV sqrt(pi/2 1e8)
-    assert figures["enc_store_e"] == pytest.approx(10e-9 * math.sqrt(math.pi / 2 * 1e8) / volts_per_electron, rel=0.03)
-    parts = [figures[name] for name in figures if name.startswith("enc_") and name != "enc_e"]
-    assert figures["enc_e"] == pytest.approx(math.sqrt(sum(p * p for p in parts)), rel=1e-5)
+    assert figures["enc_vpre_e"] == pytest.approx(1e-6 * figures["vpre_uv"] / volts_per_electron, rel=1e-5)
+    gated = [figures[name] for name in ("enc_csa_e", "enc_rin_e", "enc_ota_rin_e", "enc_vfcf_rin_e")]
+    sampled = [figures[name] for name in ("enc_pair_e", "enc_precharge_e", "enc_store_e", "enc_vpre_e")]
+    assert figures["enc_e"] == pytest.approx(math.sqrt(sum(p * p for p in gated + sampled)), rel=1e-5)
+    assert figures["f_low_pair_hz"] == 1e3
 
 
-def test_noise_needs_temperature(monkeypatch):
-    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
-    assert post.main(["noise", str(CASES / "noise_run")]) == 1
+@pytest.mark.parametrize("run", ["front", "amplifier", "precharge", "store", "vpre"])
+def test_noise_needs_every_spectrum(tmp_path, run):
+    shutil.copytree(CASES / "noise_run", tmp_path / "case")
+    (tmp_path / "case" / f"noise_{run}.raw").unlink()
+    assert post.main(["noise", str(tmp_path / "case")]) == 1
+
+
+def test_noise_refuses_a_garbled_spectrum(tmp_path):
+    shutil.copytree(CASES / "noise_run", tmp_path / "case")
+    path = tmp_path / "case" / "noise_store.raw"
+    path.write_text(path.read_text().replace("No. Points: 261", "No. Points: 262"))
+    assert post.main(["noise", str(tmp_path / "case")]) == 1
+
+
+def test_noise_needs_the_lower_limits(tmp_path):
+    shutil.copytree(CASES / "noise_run", tmp_path / "case")
+    log = tmp_path / "case" / "run.log"
+    log.write_text(log.read_text().replace("f_low_pair_hz = 1e3\n", ""))
+    assert post.main(["noise", str(tmp_path / "case")]) == 1
