@@ -26,24 +26,24 @@ xrb boost ib vssa rppd w=0.5u l=20u  ; 10 kOhm, 4 ns with the coupling cap
 * and through xcf at high frequency.
 * The rest current follows the loop xms1, xms2, xmf, xmno, and no bias is held
 * on a capacitor, so a long sink leaves nothing to recover.
-xmps vg bp vdda vdda sg13_lv_pmos w=1.5u l=2u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u  ; 1.5 uA
-xms2 vg vg vs vssa sg13_lv_nmos w=2u l=0.3u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; replica of xmf
+xmps vg bp vdda vdda sg13_lv_pmos w=3u l=2u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  ; 2.5 uA, a quarter of xmpa
+xms2 vg vg vs vssa sg13_lv_nmos w=1u l=0.3u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; replica of xmf at 1/4
 xcg vg vssa cap_cmim w=26u l=26u  ; 1 pF, keeps the noise of xmps and bp off the output
-xms1 vs vs vssa vssa sg13_lv_nmos w=1.2u l=0.3u ng=1 ad=0.41p as=0.41p pd=3.08u ps=3.08u  ; replica of xmno, 1/12
-xmpa gp bp vdda vdda sg13_lv_pmos w=1.5u l=2u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u  ; 1.5 uA, its noise drives the PMOS output
+xms1 vs vs vssa vssa sg13_lv_nmos w=2.4u l=0.3u ng=1 ad=0.82p as=0.82p pd=5.48u ps=5.48u  ; replica of xmno, sets about 35 uA
+xmpa gp bp vdda vdda sg13_lv_pmos w=12u l=2u ng=2 ad=2.04p as=2.04p pd=13.36u ps=13.36u  ; 10 uA, so gp follows a DC shift of a within a few ns
 xcf a gp cap_cmim w=12u l=12u  ; 0.22 pF, drives the PMOS output above the pole of gp
-xmf gp vg a vssa sg13_lv_nmos w=2u l=0.3u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmsa a ib vssa vssa sg13_lv_nmos w=3u l=1u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  ; takes back the current of xmf
+xmf gp vg a vssa sg13_lv_nmos w=4u l=0.3u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmsa a ib vssa vssa sg13_lv_nmos w=16u l=1u ng=2 ad=2.72p as=2.72p pd=18.68u ps=18.68u  ; takes back the current of xmf
 
 * OUTPUT
-xmno out a vssa vssa sg13_lv_nmos w=14.4u l=0.3u ng=3 ad=1.63p as=1.63p pd=10.28u ps=10.28u  ; 30 uA at rest, for a second pole above the crossover with the SAR-DAC on
+xmno out a vssa vssa sg13_lv_nmos w=14.4u l=0.3u ng=3 ad=1.63p as=1.63p pd=10.28u ps=10.28u  ; 40 uA at rest (20 at slow_cold), for a second pole above the crossover with the SAR-DAC on
 xmpo out gp vdda vdda sg13_lv_pmos w=30u l=0.3u ng=6 ad=1.7p as=1.7p pd=10.68u ps=10.68u  ; sources the pre-charge
 
 * COMPENSATION
-* The Miller capacitor sets the closed-loop time constant near 3.3 ns with the
-* pair's 0.7 mS, which keeps the sampled noise bandwidth near 76 MHz.
+* The Miller capacitor sets the closed-loop time constant near 3.5 ns with the
+* pair's 0.7 mS, which keeps the sampled noise bandwidth near 70 MHz.
 xrz out z vssa rppd w=1u l=8u  ; 2.1 kOhm
-xcc z a cap_cmim w=38u l=38u  ; 2.2 pF
+xcc z a cap_cmim w=34.6u l=34.6u  ; 1.8 pF
 
 * WIRING
 xw1 inn vssa cparasitic c=10f
