@@ -211,6 +211,10 @@ def noise(values, folder):
     f_gated, f_pair, f_once, dt = need(values, "f_low_gated_hz", "f_low_pair_hz", "f_low_once_hz", "pair_dt_s")
     if not (r_in > 0 and c_fcf > 0 and dt > 0):
         raise MeasureError("R_in, C_FCF and the sample spacing must be positive")
+    # the held CSA reference must sit on vcsa, or the front end runs at another operating point
+    held = need(values, "held_reference_offset_mv")[0]
+    if abs(held) > 1.0:
+        raise MeasureError(f"the held reference sits {held} mV off vcsa")
     shared = {"shared": ["xota", "xbias"]}
 
     freq, front = enc.read_raw(folder / "noise_front.raw")

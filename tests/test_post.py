@@ -199,3 +199,10 @@ def test_noise_needs_the_lower_limits(tmp_path):
     log = tmp_path / "case" / "run.log"
     log.write_text(log.read_text().replace("f_low_pair_hz = 1e3\n", ""))
     assert post.main(["noise", str(tmp_path / "case")]) == 1
+
+
+def test_noise_refuses_a_held_reference_off_vcsa(tmp_path):
+    shutil.copytree(CASES / "noise_run", tmp_path / "case")
+    log = tmp_path / "case" / "run.log"
+    log.write_text(log.read_text().replace("held_reference_offset_mv = -0.1", "held_reference_offset_mv = -30"))
+    assert post.main(["noise", str(tmp_path / "case")]) == 1
