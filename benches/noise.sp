@@ -30,7 +30,7 @@ xcore det vcsa csa_out 0 hold_gate vinj 0 vddh vdump ib_csa vdda 0 csa_core
 rdc det csa_out 1g noisy=0
 * At slow_cold gmin and source stepping fail here, and the transient fallback leaves the CSA railed. The
 * nodeset starts the search at the rest level and moves nothing at the solution.
-.nodeset v(det)=0.62 v(csa_out)=0.62
+.nodeset v(det)=0.62 v(csa_out)=0.62 v(xcore.ref)=0.62 v(fcf_out)=0.5
 xrin csa_out sum vtune vddh 0 rin
 vmeter sum virtual 0
 vvirtual virtual 0 0.5

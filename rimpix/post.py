@@ -246,6 +246,9 @@ def noise(values, folder):
         "vpre": enc.sampled_rms(freq, runs["vpre"]["onoise_spectrum"], f_once),
     }
     per_electron = enc.volts_per_electron(charge_gain, c_fcf)
+    # a failed operating point falls back to a transient one and can leave the CSA railed
+    if not 0.5e-3 < per_electron * measure.PHOTON_ELECTRONS < 5e-3:
+        raise MeasureError(f"{1e3 * per_electron * measure.PHOTON_ELECTRONS:.3g} mV per photon: the operating point failed")
     for name, value in volts.items():
         terms[f"enc_{name}_e"] = value / per_electron
 
