@@ -206,3 +206,17 @@ def test_noise_refuses_a_held_reference_off_vcsa(tmp_path):
     log = tmp_path / "case" / "run.log"
     log.write_text(log.read_text().replace("held_reference_offset_mv = -0.1", "held_reference_offset_mv = -30"))
     assert post.main(["noise", str(tmp_path / "case")]) == 1
+
+
+def test_settle_picks_the_worse_order(tmp_path, capsys):
+    # the falling step of the case is the worse one, 1.04 mV against 0.41 mV
+    assert post.main(["settle", str(CASES / "settle_run")]) == 0
+    assert float(capsys.readouterr().out.split("=")[1]) == pytest.approx(1.04, abs=1e-6)
+    (tmp_path / "run.log").write_text("sampled0 = 0.2\nfinal0 = 0.2012\nsampled1 = 0.9\nfinal1 = 0.9003\n")
+    assert post.main(["settle", str(tmp_path)]) == 0
+    assert float(capsys.readouterr().out.split("=")[1]) == pytest.approx(1.2, abs=1e-6)
+
+
+def test_settle_needs_both_orders(tmp_path):
+    (tmp_path / "run.log").write_text("sampled0 = 0.2\nfinal0 = 0.2012\nsampled1 = 0.9\n")
+    assert post.main(["settle", str(tmp_path)]) == 1
