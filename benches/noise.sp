@@ -25,7 +25,7 @@ xsensor det 0 cap_cmim w=8.165u l=8.165u
 iinput 0 det dc 0 ac 1
 * The reference hold switch is open through the windows. Its gate sits in weak inversion, so the held node
 * keeps a DC path for the operating point while its own noise and the vcsa line's fall far below 1 kHz.
-vhold hold_gate 0 {vddh < 2.4 ? 1.4 : (vddh > 2.6 ? 1.05 : 1.2)}
+vhold hold_gate 0 {vddh < 2.4 ? 1.35 : (vddh > 2.6 ? 1.05 : 1.2)}
 xcore det vcsa csa_out 0 hold_gate vinj 0 vddh vdump ib_csa vdda 0 csa_core
 rdc det csa_out 1g noisy=0
 * At slow_cold gmin and source stepping fail here, and the transient fallback leaves the CSA railed. The
