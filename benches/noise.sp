@@ -39,8 +39,8 @@ hsense sense 0 vmeter 1
 * FCF AT ONE INSTANT
 * store = 0: end of the pre-charge, the amplifier in unity gain, p1 on vpre and p2 on its output.
 * store = 1: orientation B holding through the array, SAR-DAC tracking. The held summing node has no DC
-* path, so S0 is left on and R_in's input is tied to the output through 1 GOhm, noiseless. Its current is
-* then below 1 fA/rtHz above 1 kHz.
+* path, so S0 is left on and R_in's input is tied to the output through 1 GOhm, noiseless. R_in then adds
+* about 2 uV to the store term, which is left in.
 * The pre-charge takes vpre from a stand-in (0.2 V, 20 kOhm, 50 pF), left out of the sum, because the
 * real line's own noise is taken once from the bias block.
 vfcf_ac fcf_ref vfcf dc 0 ac 1
