@@ -1,10 +1,7 @@
-"""ENC estimate of the channel from ngspice .noise spectra.
+"""ENC estimate from ngspice .noise spectra: gated terms through R_in and sampled terms of the FCF.
 
-Two kinds of term add in quadrature. A gated term is a current into the FCF summing node that S0 lets
-through R_in, weighted by |G(f)|^2 of g(t) = -1 over the baseline window and +1 over the signal window.
-A sampled term is a voltage that the FCF capacitor or the SAR-DAC holds at one instant. The output is
-vpre + x(t_s) - x(t_r), so noise that the two instants share (the amplifier, the vfcf line) enters as a
-difference of two samples dt apart, and the rest of each sample enters once.
+The output is vpre + x(t_s) - x(t_r), so noise that the two instants share enters as a difference of two
+samples dt apart, and the rest of each sample enters once.
 """
 
 import math
