@@ -7,8 +7,13 @@ rimpix stability: loop gain of every feedback loop by Tian's double injection
 .param iforce=0 ishift=0
 .param vtune_set={vddh < 2.4 ? 1.86 : (vddh > 2.6 ? 1.24 : 1.556)}
 .include benches/lib/sar_load.sp
-* The tune loop is probed through its parts, so its file is included whole.
+* The tune loop is probed through its parts, so its file is included whole. The CSA loop is opened on the
+* schematic of the core's children; the drawn core's own loop is held on its extracted netlist by the core
+* bench of rimpix_core.
 .include spice/tune.sp
+.include spice/csa_amp.sp
+.include spice/csa_feedback.sp
+.include spice/inj_cell.sp
 
 * SUPPLIES AND PERIPHERY
 vdda vdda 0 {vdd}
@@ -39,9 +44,9 @@ vprobe_fcf fcf_x fcf_out dc 0 ac 0
 iprobe_fcf 0 fcf_x dc 0 ac 0
 xfcf_rin fcf_in fcf_sum vtune vddh 0 rin
 vfcf_in fcf_in 0 0.5
-xb1 fcf_p1 vddh fcf_out 0 sg13_hv_nmos w=10u l=0.45u ng=2 ad=1.7p as=1.7p pd=13.4u ps=13.4u
-xb2 fcf_p2 vddh fcf_sum 0 sg13_hv_nmos w=5u l=0.45u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-xe3 fcf_p1 vddh fcf_t 0 sg13_hv_nmos w=15u l=0.45u ng=3 ad=1.7p as=1.7p pd=13.4u ps=13.4u
+xb1 fcf_p1 vddh fcf_out 0 sg13_hv_nmos w=13.4u l=0.6u ng=2 ad=2.28p as=2.28p pd=14.08u ps=14.08u
+xb2 fcf_p2 vddh fcf_sum 0 sg13_hv_nmos w=6.6u l=0.6u ng=1 ad=2.24p as=2.24p pd=13.88u ps=13.88u
+xe3 fcf_p1 vddh fcf_t 0 sg13_hv_nmos w=20u l=0.6u ng=4 ad=2.28p as=2.28p pd=14.08u ps=14.08u
 xc_fcf fcf_t fcf_p2 cap_cmim w=43.2u l=43.2u
 xw_sum fcf_sum 0 cparasitic c=15f
 xw_p1 fcf_p1 0 cparasitic c=20f

@@ -36,10 +36,10 @@ xw_vtune vtune 0 cparasitic c=20f
 xhigh_p high 0 vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xhigh_n high 0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xdrivers 0 0 0 0 high 0 0 0 rst_h hold_h fsh_h fpre_h s0_h pha_h phb_h inj_h injb_h sar_h vdda vddh 0 drivers
-xg_pha 0 pha_h 0 0 sg13_hv_nmos w=10u l=0.45u ng=2 ad=1.7p as=1.7p pd=13.4u ps=13.4u
-xg_s0 0 s0_h 0 0 sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xg_rst 0 rst_h 0 0 sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xg_injb 0 injb_h 0 0 sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xg_pha 0 pha_h 0 0 sg13_hv_nmos w=20u l=0.6u ng=3 ad=2.28p as=2.28p pd=14.08u ps=14.08u
+xg_s0 0 s0_h 0 0 sg13_hv_nmos w=5.4u l=0.6u ng=1 ad=1.84p as=1.84p pd=11.48u ps=11.48u
+xg_rst 0 rst_h 0 0 sg13_hv_nmos w=2.5u l=0.6u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
+xg_injb 0 injb_h 0 0 sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 .control
 set wr_singlescale
