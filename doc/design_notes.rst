@@ -122,6 +122,26 @@ FCF and drivers
 - **The CSA figures of the first cut were taken at the wrong bias.** Its block bench fed 8.6 uA where the
   bias block gives 9.8 uA at typical (6.6 and 14.6 uA at the extremes). The block bench's stand-in now follows
   the corner.
+- **Pre-charge loop at 23 deg.** Once p2 went to the output, the 2.8 pF array hung on the OTA output through a
+  low-resistance switch. A narrow p2 switch (3 um, about 1 kOhm) puts a zero near the pre-charge loop's
+  crossover, and the summing-node switch xr2 is wider.
+- **OTA margin of 5 to 30 deg at slow_cold with the crossover not set by C_c.** The PMOS output was driven only
+  through the class-AB control, so its gate made a pole-zero pair inside the loop bandwidth. A 0.22 pF
+  feed-forward capacitor to that gate and more output current mend it.
+- **Class-AB bias adding 26 to 40 uV of sampled noise.** Longer devices and 1 pF filters on the bias nodes.
+- **Slow store tail of about 10 ns.** The PMOS gate restored at 1.3 uA. A 10 uA control branch and a 1.8 pF
+  Miller capacitor took the rising store error at typical from 2.4 to 0.68 mV.
+- **The noise bench left the hold switch on.** It added 84 e- of the switch's own noise and the vcsa line to
+  the CSA term. The switch now sits in weak inversion in the windows, its gate set for each corner, and a
+  nodeset on the held node keeps slow_cold off the transient fallback.
+- **ENC integrals undersampled the pair weight.** 40 points a decade gave 1.92 instead of 2 for white noise
+  through the pair, so the spectra are interpolated onto 32 points a ripple period.
+- **Pre-charge term read across the enable switch.** It took in that switch's own 52 uV; it is now read across
+  the capacitor group.
+- **Settle missed at slow_cold (1.03 mV) in the first cut.** The bias block gives the FCF about 6.7 uA at
+  slow_cold where the block benches fed 10 uA, and the starved OTA settled the store too slowly (the store
+  block bench at 1.5 times less bias reads -1.16 mV, as the channel did). The FCF benches now take the bias
+  that the channel gives.
 
 Periphery
 ---------
@@ -140,6 +160,26 @@ Periphery
   line filter was moved behind a 204 kOhm resistor so that it no longer loads the output stage.
 - **Start-up of 21 us.** Filter and reservoir capacitors were charged by uA currents. Smaller capacitors
   brought it to about 5 us.
+- **String current rejected the supply by 43 dB.** The reference amplifier's tail came from the constant-gm
+  core, which moves about 70 %/V, and its load ran at another current density than the core. A cascoded
+  self-biased tail, density-matched loads and taps at 7/8 of the core level give 70 to 73 dB at DC. Within a
+  frame vfcf still moves 523 uV for a 50 mV step at typical, because above the reference loop's 2 kHz the
+  mirror's gate follows vdda only through its capacitance.
+- **Reference held at a false operating point.** With both devices off the core balanced on its resistors
+  and the start-up kill, which read the core node, let go too early. The kill now watches the top of the
+  string.
+- **Start-up of 10 us from the vfcf filter.** The 15 pF filter capacitor was charged from the string. 1 MOhm
+  of rhigh on 1.5 pF now.
+- **Tune lock from the operating point took 520 ns.** The copies stepped when the clock started, because the
+  stopped-clock paths did not carry the running currents. Matched start paths give 160 to 360 ns (600 ns at
+  slow_cold).
+- **Tune logic drew 13 uA.** The parasitic capacitance of the rppd monitor resistors was charged at 25 MHz;
+  rhigh and minimum-size logic bring it to about 6 uA.
+- **vdump at 25 deg and tune at 31 to 35 deg.** A Miller capacitor and a lighter line on vdump, a lighter
+  replica node and a larger zero resistor in tune.
+- **The tune loop was half of a channel frame.** On the divided clock the gain bench took 62 s a frame at
+  typical (78 s before, 31 s with the clock held), because the first divider stage and the clock buffers
+  still switch at 100 MHz.
 
 Layout
 ------
