@@ -10,8 +10,8 @@ xcbp bp vdda cap_cmim w=26u l=26u  ; 1 pF, filters the noise of xmb1 and xmpd
 xmt tail ib vssa vssa sg13_lv_nmos w=96u l=1u ng=12 ad=8.16p as=8.16p pd=52.7u ps=52.7u  ; 60 uA
 xm1 m1 inn tail vssa sg13_lv_nmos w=36u l=0.5u ng=6 ad=4.08p as=4.08p pd=28.1u ps=28.1u  ; gm/ID 22 at 32 uA, 0.7 mS
 xm2 a inp tail vssa sg13_lv_nmos w=36u l=0.5u ng=6 ad=4.08p as=4.08p pd=28.1u ps=28.1u
-xm3 m1 m1 vdda vdda sg13_lv_pmos w=9u l=1u ng=2 ad=1.53p as=1.53p pd=10.4u ps=10.4u  ; gm/ID 6, so gm_load/gm_pair is 0.27
-xm4 a m1 vdda vdda sg13_lv_pmos w=9u l=1u ng=2 ad=1.53p as=1.53p pd=10.4u ps=10.4u
+xm3 m1 m1 vdda vdda sg13_lv_pmos w=4.5u l=0.5u ng=1 ad=1.53p as=1.53p pd=9.68u ps=9.68u  ; gm/ID 6, so gm_load/gm_pair is 0.27; short, so the mirror pole stays near 4 fu
+xm4 a m1 vdda vdda sg13_lv_pmos w=4.5u l=0.5u ng=1 ad=1.53p as=1.53p pd=9.68u ps=9.68u
 
 * SLEW BOOST
 * The common source rises when the inverting input jumps at the flip, and the
@@ -31,9 +31,18 @@ xms2 vg vg vs vssa sg13_lv_nmos w=1u l=0.3u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2
 xcg vg vssa cap_cmim w=26u l=26u  ; 1 pF, keeps the noise of xmps and bp off the output
 xms1 vs vs vssa vssa sg13_lv_nmos w=2.4u l=0.3u ng=1 ad=0.82p as=0.82p pd=5.48u ps=5.48u  ; replica of xmno, sets about 35 uA
 xmpa gp bp vdda vdda sg13_lv_pmos w=12u l=2u ng=2 ad=2.04p as=2.04p pd=13.36u ps=13.36u  ; 10 uA, so gp follows a DC shift of a within a few ns
-xcf a gp cap_cmim w=12u l=12u  ; 0.22 pF, drives the PMOS output above the pole of gp
+xcf a gp cap_cmim w=9u l=9u  ; 0.12 pF
 xmf gp vg a vssa sg13_lv_nmos w=4u l=0.3u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmsa a ib vssa vssa sg13_lv_nmos w=16u l=1u ng=2 ad=2.72p as=2.72p pd=18.68u ps=18.68u  ; takes back the current of xmf
+
+* MINIMUM PMOS CURRENT
+* The SAR-DAC's charge lifts a and gp when it dumps upward, which would cut xmpo off and leave the output to
+* undershoot. xmfp pulls gp down to where xmpo still carries about a quarter of its rest current.
+xmr1 r1 r1 vdda vdda sg13_lv_pmos w=1.5u l=0.3u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u  ; replica of xmpo at 1/20
+xmr2 vgp vgp r1 vdda sg13_lv_pmos w=1u l=0.3u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; replica of xmfp at 1/16
+xmrs vgp ib vssa vssa sg13_lv_nmos w=1.6u l=1u ng=1 ad=0.54p as=0.54p pd=3.88u ps=3.88u  ; 1 uA
+xcgp vgp vdda cap_cmim w=6.5u l=6.5u  ; 0.1 pF, holds vgp when gp jumps
+xmfp a vgp gp vdda sg13_lv_pmos w=16u l=0.3u ng=2 ad=2.72p as=2.72p pd=18.68u ps=18.68u
 
 * OUTPUT
 xmno out a vssa vssa sg13_lv_nmos w=14.4u l=0.3u ng=3 ad=1.63p as=1.63p pd=10.28u ps=10.28u  ; 40 uA at rest (20 at slow_cold), for a second pole above the crossover with the SAR-DAC on
@@ -43,7 +52,7 @@ xmpo out gp vdda vdda sg13_lv_pmos w=30u l=0.3u ng=6 ad=1.7p as=1.7p pd=10.68u p
 * The Miller capacitor sets the closed-loop time constant near 3.5 ns with the
 * pair's 0.7 mS, which keeps the sampled noise bandwidth near 70 MHz.
 xrz out z vssa rppd w=1u l=8u  ; 2.1 kOhm
-xcc z a cap_cmim w=34.6u l=34.6u  ; 1.8 pF
+xcc z a cap_cmim w=30.5u l=30.5u  ; 1.4 pF
 
 * WIRING
 xw1 inn vssa cparasitic c=10f

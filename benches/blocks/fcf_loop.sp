@@ -11,9 +11,10 @@ FCF amplifier loop gain with its load
 .param pre_on = {mode == 2 ? 1 : 0}
 .param b_on = {1 - pre_on}
 .param vshift = 0
-.param rbias_l = {(vdd - 0.52)/10u/260*1u * (vddh < 2.4 ? 1/1.1 : (vddh > 2.6 ? 1/0.9 : 1))}
+.param ib_set = {vddh < 2.4 ? 6.6u : (vddh > 2.6 ? 14.6u : 9.8u)}
+.param rbias_l = {(vdd - 0.52)/ib_set/260*1u * (vddh < 2.4 ? 1/1.1 : (vddh > 2.6 ? 1/0.9 : 1))}
 
-* SUPPLIES AND BIAS, 10 UA INTO IB
+* SUPPLIES AND BIAS AS THE BIAS BLOCK GIVES IT
 vdda vdda 0 {vdd}
 vfcf vfcf 0 0.5
 vpre vpre 0 0.2

@@ -22,8 +22,9 @@ vfcfota vdda vdda_fcf 0
 vdrv vdda vdda_drv 0
 vdrvh vddh vddh_drv 0
 
-* BIAS CURRENT, 10 UA INTO IB
-.param rbias_l = {(vdd - 0.52)/10u/260*1u * (vddh < 2.4 ? 1/1.1 : (vddh > 2.6 ? 1/0.9 : 1))}
+* BIAS CURRENT AS THE BIAS BLOCK GIVES IT, 9.8 UA (6.6 AT SLOW_COLD, 14.6 AT FAST_HOT)
+.param ib_set = {vddh < 2.4 ? 6.6u : (vddh > 2.6 ? 14.6u : 9.8u)}
+.param rbias_l = {(vdd - 0.52)/ib_set/260*1u * (vddh < 2.4 ? 1/1.1 : (vddh > 2.6 ? 1/0.9 : 1))}
 xpb ibp ibp vdda vdda sg13_lv_pmos w=6u l=1u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 xpm ib ibp vdda vdda sg13_lv_pmos w=6u l=1u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 xrb ibp 0 0 rppd w=1u l={rbias_l}

@@ -1,4 +1,4 @@
 .subckt sar_load out sample vssa
-xsw out sample top vssa sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; 1.1 to 1.6 kOhm over the output range
+xsw out sample top vssa sg13_hv_nmos w=4.4u l=0.6u ng=1 ad=1.5p as=1.5p pd=9.48u ps=9.48u
 xc top vssa cap_cmim w=40.8u l=40.8u  ; 2.5 pF
 .ends sar_load
