@@ -22,8 +22,9 @@ xrb boost ib vssa rppd w=0.5u l=20u  ; 10 kOhm, 4 ns with the coupling cap
 
 * CLASS-AB CONTROL
 * The first stage drives the NMOS output directly and the PMOS output through
-* the common-gate device xmf, whose gate sits two replica drops above ground,
-* and through xcf at high frequency.
+* the common-gate device xmf, whose gate sits two replica drops above ground.
+* A coupling capacitor from a to gp is left out on purpose, because its high-frequency
+* path against the slow one through xmf left a 10 ns tail in the store settling.
 * The rest current follows the loop xms1, xms2, xmf, xmno, and no bias is held
 * on a capacitor, so a long sink leaves nothing to recover.
 xmps vg bp vdda vdda sg13_lv_pmos w=3u l=2u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  ; 2.5 uA, a quarter of xmpa
@@ -31,17 +32,15 @@ xms2 vg vg vs vssa sg13_lv_nmos w=1u l=0.3u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2
 xcg vg vssa cap_cmim w=26u l=26u  ; 1 pF, keeps the noise of xmps and bp off the output
 xms1 vs vs vssa vssa sg13_lv_nmos w=2.4u l=0.3u ng=1 ad=0.82p as=0.82p pd=5.48u ps=5.48u  ; replica of xmno, sets about 35 uA
 xmpa gp bp vdda vdda sg13_lv_pmos w=12u l=2u ng=2 ad=2.04p as=2.04p pd=13.36u ps=13.36u  ; 10 uA, so gp follows a DC shift of a within a few ns
-xcf a gp cap_cmim w=9u l=9u  ; 0.12 pF
 xmf gp vg a vssa sg13_lv_nmos w=4u l=0.3u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmsa a ib vssa vssa sg13_lv_nmos w=16u l=1u ng=2 ad=2.72p as=2.72p pd=18.68u ps=18.68u  ; takes back the current of xmf
 
 * MINIMUM PMOS CURRENT
 * The SAR-DAC's charge lifts a and gp when it dumps upward, which would cut xmpo off and leave the output to
-* undershoot. xmfp pulls gp down to where xmpo still carries about a quarter of its rest current.
-xmr1 r1 r1 vdda vdda sg13_lv_pmos w=1.5u l=0.3u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u  ; replica of xmpo at 1/20
-xmr2 vgp vgp r1 vdda sg13_lv_pmos w=1u l=0.3u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; replica of xmfp at 1/16
-xmrs vgp ib vssa vssa sg13_lv_nmos w=1.6u l=1u ng=1 ad=0.54p as=0.54p pd=3.88u ps=3.88u  ; 1 uA
-xcgp vgp vdda cap_cmim w=6.5u l=6.5u  ; 0.1 pF, holds vgp when gp jumps
+* undershoot. xmfp pulls gp down towards a once xmpo falls to about half its rest current.
+xmr1 r1 r1 vdda vdda sg13_lv_pmos w=3u l=0.3u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  ; replica of xmpo at 1/10
+xmr2 vgp vgp r1 vdda sg13_lv_pmos w=2u l=0.3u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; replica of xmfp at 1/8
+xmrs vgp ib vssa vssa sg13_lv_nmos w=3.2u l=1u ng=1 ad=1.09p as=1.09p pd=7.08u ps=7.08u  ; 2 uA
 xmfp a vgp gp vdda sg13_lv_pmos w=16u l=0.3u ng=2 ad=2.72p as=2.72p pd=18.68u ps=18.68u
 
 * OUTPUT
