@@ -7,7 +7,7 @@ xmpd bp bp vdda vdda sg13_lv_pmos w=3u l=2u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6
 xcbp bp vdda cap_cmim w=26u l=26u  ; 1 pF, filters the noise of xmb1 and xmpd
 
 * INPUT PAIR
-xmt tail ib vssa vssa sg13_lv_nmos w=96u l=1u ng=12 ad=8.16p as=8.16p pd=52.7u ps=52.7u  ; 60 uA
+xmt tail ib vssa vssa sg13_lv_nmos w=77u l=1u ng=12 ad=6.55p as=6.55p pd=48.7u ps=48.7u  ; 48 uA
 xm1 m1 inn tail vssa sg13_lv_nmos w=36u l=0.5u ng=6 ad=4.08p as=4.08p pd=28.1u ps=28.1u  ; gm/ID 22 at 32 uA, 0.7 mS
 xm2 a inp tail vssa sg13_lv_nmos w=36u l=0.5u ng=6 ad=4.08p as=4.08p pd=28.1u ps=28.1u
 xm3 m1 m1 vdda vdda sg13_lv_pmos w=4.5u l=0.5u ng=1 ad=1.53p as=1.53p pd=9.68u ps=9.68u  ; gm/ID 6, so gm_load/gm_pair is 0.27; short, so the mirror pole stays near 4 fu
@@ -30,7 +30,7 @@ xrb boost ib vssa rppd w=0.5u l=20u  ; 10 kOhm, 4 ns with the coupling cap
 xmps vg bp vdda vdda sg13_lv_pmos w=3u l=2u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  ; 2.5 uA, a quarter of xmpa
 xms2 vg vg vs vssa sg13_lv_nmos w=1u l=0.3u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; replica of xmf at 1/4
 xcg vg vssa cap_cmim w=26u l=26u  ; 1 pF, keeps the noise of xmps and bp off the output
-xms1 vs vs vssa vssa sg13_lv_nmos w=2.4u l=0.3u ng=1 ad=0.82p as=0.82p pd=5.48u ps=5.48u  ; replica of xmno, sets about 35 uA
+xms1 vs vs vssa vssa sg13_lv_nmos w=3.6u l=0.3u ng=1 ad=0.82p as=0.82p pd=5.48u ps=5.48u  ; replica of xmno, sets about 35 uA
 xmpa gp bp vdda vdda sg13_lv_pmos w=12u l=2u ng=2 ad=2.04p as=2.04p pd=13.36u ps=13.36u  ; 10 uA, so gp follows a DC shift of a within a few ns
 xmf gp vg a vssa sg13_lv_nmos w=4u l=0.3u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmsa a ib vssa vssa sg13_lv_nmos w=16u l=1u ng=2 ad=2.72p as=2.72p pd=18.68u ps=18.68u  ; takes back the current of xmf
@@ -50,8 +50,8 @@ xmpo out gp vdda vdda sg13_lv_pmos w=30u l=0.3u ng=6 ad=1.7p as=1.7p pd=10.68u p
 * COMPENSATION
 * The Miller capacitor sets the closed-loop time constant near 3.5 ns with the
 * pair's 0.7 mS, which keeps the sampled noise bandwidth near 70 MHz.
-xrz out z vssa rppd w=1u l=8u  ; 2.1 kOhm
-xcc z a cap_cmim w=30.5u l=30.5u  ; 1.4 pF
+xrz out z vssa rppd w=1u l=12u  ; 3.2 kOhm
+xcc z a cap_cmim w=26.8u l=26.8u  ; 1.08 pF
 
 * WIRING
 xw1 inn vssa cparasitic c=10f
