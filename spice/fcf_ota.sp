@@ -7,16 +7,16 @@ xmpd bp bp vdda vdda sg13_lv_pmos w=3u l=2u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6
 xcbp bp vdda cap_cmim w=26u l=26u  ; 1 pF, filters the noise of xmb1 and xmpd
 
 * INPUT PAIR
-xmt tail ib vssa vssa sg13_lv_nmos w=77u l=1u ng=12 ad=6.55p as=6.55p pd=48.7u ps=48.7u  ; 48 uA
+xmt tail ib vssa vssa sg13_lv_nmos w=70.4u l=1u ng=12 ad=5.98p as=5.98p pd=47.6u ps=47.6u  ; 44 uA
 xm1 m1 inn tail vssa sg13_lv_nmos w=36u l=0.5u ng=6 ad=4.08p as=4.08p pd=28.1u ps=28.1u  ; gm/ID 22 at 32 uA, 0.7 mS
 xm2 a inp tail vssa sg13_lv_nmos w=36u l=0.5u ng=6 ad=4.08p as=4.08p pd=28.1u ps=28.1u
-xm3 m1 m1 vdda vdda sg13_lv_pmos w=4.5u l=0.5u ng=1 ad=1.53p as=1.53p pd=9.68u ps=9.68u  ; gm/ID 6, so gm_load/gm_pair is 0.27; short, so the mirror pole stays near 4 fu
-xm4 a m1 vdda vdda sg13_lv_pmos w=4.5u l=0.5u ng=1 ad=1.53p as=1.53p pd=9.68u ps=9.68u
+xm3 m1 m1 vdda vdda sg13_lv_pmos w=9u l=1u ng=2 ad=1.53p as=1.53p pd=10.4u ps=10.4u  ; gm/ID 6, so gm_load/gm_pair is 0.27
+xm4 a m1 vdda vdda sg13_lv_pmos w=9u l=1u ng=2 ad=1.53p as=1.53p pd=10.4u ps=10.4u
 
 * SLEW BOOST
 * The common source rises when the inverting input jumps at the flip, and the
 * coupled gate then lifts a weak-inversion sink far above its rest current.
-xmtb tail boost vssa vssa sg13_lv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; 5 uA at rest
+xmtb tail boost vssa vssa sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; 2.5 uA at rest
 xcb tail boost cap_cmim w=16u l=16u  ; 0.38 pF
 xrb boost ib vssa rppd w=0.5u l=20u  ; 10 kOhm, 4 ns with the coupling cap
 
