@@ -41,7 +41,7 @@ xb2 p2 phb x vssa sg13_hv_nmos w=6.6u l=0.6u ng=1 ad=2.24p as=2.24p pd=13.88u ps
 xsh p1 fsh p2 vssa sg13_hv_nmos w=10.6u l=0.6u ng=2 ad=1.8p as=1.8p pd=11.28u ps=11.28u
 xh1 p1 fsh x vssa sg13_hv_nmos w=1.4u l=0.6u ng=1 ad=0.48p as=0.48p pd=3.48u ps=3.48u  ; carries only the parasitic charge
 xp1 p1 fpre vpre vssa sg13_hv_nmos w=16u l=0.6u ng=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; 0.2 kOhm
-xp2 p2 fpre out vssa sg13_hv_nmos w=3u l=0.6u ng=1 ad=1.02p as=1.02p pd=7.28u ps=7.28u  ; 1 kOhm on purpose, a zero near the loop's crossover with the array
+xp2 p2 fpre out vssa sg13_hv_nmos w=12u l=0.6u ng=2 ad=2.04p as=2.04p pd=13.36u ps=13.36u  ; 0.25 kOhm, so the pre-charge completes in its 10 ns
 xr1 x fsh out vssa sg13_hv_nmos w=1.4u l=0.6u ng=1 ad=0.48p as=0.48p pd=3.48u ps=3.48u
 xr2 x fpre out vssa sg13_hv_nmos w=4u l=0.6u ng=1 ad=1.36p as=1.36p pd=9.28u ps=9.28u  ; in the unity-gain loop, so no slower than the amplifier
 

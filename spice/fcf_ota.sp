@@ -40,7 +40,8 @@ xmsa a ib vssa vssa sg13_lv_nmos w=16u l=1u ng=2 ad=2.72p as=2.72p pd=18.68u ps=
 * undershoot. xmfp pulls gp down towards a as xmpo falls below its rest current, and carries 3.4 uA at rest.
 xmr1 r1 r1 vdda vdda sg13_lv_pmos w=3u l=0.3u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  ; replica of xmpo at 1/10
 xmr2 vgp vgp r1 vdda sg13_lv_pmos w=2u l=0.3u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; replica of xmfp at 1/8
-xmrs vgp ib vssa vssa sg13_lv_nmos w=3.2u l=1u ng=1 ad=1.09p as=1.09p pd=7.08u ps=7.08u  ; 1.4 uA, enough to keep vgp a few ns behind gp
+xmrs vgp ib vssa vssa sg13_lv_nmos w=3.2u l=1u ng=1 ad=1.09p as=1.09p pd=7.08u ps=7.08u  ; 1.4 uA
+xcgp vgp vdda cap_cmim w=26u l=26u  ; 1 pF, keeps the noise of xmrs off gp
 xmfp a vgp gp vdda sg13_lv_pmos w=16u l=0.3u ng=2 ad=2.72p as=2.72p pd=18.68u ps=18.68u
 
 * OUTPUT

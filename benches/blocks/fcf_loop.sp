@@ -33,7 +33,7 @@ xrin csa x vtune s0 0 rin
 xb1 p1 gb out 0 sg13_hv_nmos w=13.4u l=0.6u ng=2 ad=2.28p as=2.28p pd=14.08u ps=14.08u
 xb2 p2 gb x 0 sg13_hv_nmos w=6.6u l=0.6u ng=1 ad=2.24p as=2.24p pd=13.88u ps=13.88u
 xp1 p1 gp vpre 0 sg13_hv_nmos w=16u l=0.6u ng=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xp2 p2 gp out 0 sg13_hv_nmos w=3u l=0.6u ng=1 ad=1.02p as=1.02p pd=7.28u ps=7.28u
+xp2 p2 gp out 0 sg13_hv_nmos w=12u l=0.6u ng=2 ad=2.04p as=2.04p pd=13.36u ps=13.36u
 xr2 x gp out 0 sg13_hv_nmos w=4u l=0.6u ng=1 ad=1.36p as=1.36p pd=9.28u ps=9.28u
 xe p1 vgate t 0 sg13_hv_nmos w=20u l=0.6u ng=4 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 vgate vgate 0 {vddh}
