@@ -37,7 +37,7 @@ xlb2 0 phb_h 0 0 sg13_hv_nmos w=13.4u l=0.6u ng=2 ad=2.28p as=2.28p pd=14.08u ps
 xls0 0 s0_h 0 0 sg13_hv_nmos w=5.4u l=0.6u ng=1 ad=1.84p as=1.84p pd=11.48u ps=11.48u
 xlfsh 0 fsh_h 0 0 sg13_hv_nmos w=13.4u l=0.6u ng=2 ad=2.28p as=2.28p pd=14.08u ps=14.08u
 xlfpre 0 fpre_h 0 0 sg13_hv_nmos w=23u l=0.6u ng=4 ad=1.96p as=1.96p pd=12.88u ps=12.88u
-xlsar 0 sar_h 0 0 sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xlsar 0 sar_h 0 0 sg13_hv_nmos w=6.6u l=0.6u ng=1 ad=2.24p as=2.24p pd=13.88u ps=13.88u
 xw1 rst_h 0 cparasitic c=20f
 xw2 hold_h 0 cparasitic c=20f
 xw3 inj_h 0 cparasitic c=10f
