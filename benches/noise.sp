@@ -57,7 +57,7 @@ xsar fcf_out sample 0 sar_load
 
 * UNIT CAPACITOR OF THE ARRAY, for C_FCF at the corner
 vunit unit 0 dc 0 ac 1
-xunit unit 0 cap_cmim w=11.15u l=11.15u
+xunit unit 0 cap_cmim w=10u l=10u
 
 .control
 set wr_singlescale

@@ -47,7 +47,7 @@ vfcf_in fcf_in 0 0.5
 xb1 fcf_p1 vddh fcf_out 0 sg13_hv_nmos w=13.4u l=0.6u ng=2 ad=2.28p as=2.28p pd=14.08u ps=14.08u
 xb2 fcf_p2 vddh fcf_sum 0 sg13_hv_nmos w=6.6u l=0.6u ng=1 ad=2.24p as=2.24p pd=13.88u ps=13.88u
 xe3 fcf_p1 vddh fcf_t 0 sg13_hv_nmos w=20u l=0.6u ng=4 ad=2.28p as=2.28p pd=14.08u ps=14.08u
-xc_fcf fcf_t fcf_p2 cap_cmim w=43.2u l=43.2u
+xc_fcf fcf_t fcf_p2 cap_cmim w=38.7u l=38.7u
 xw_sum fcf_sum 0 cparasitic c=15f
 xw_p1 fcf_p1 0 cparasitic c=20f
 xw_p2 fcf_p2 0 cparasitic c=50f

@@ -4,22 +4,23 @@
 xrin in x vtune s0 vssa rin
 
 * CAPACITOR ARRAY
-* 15 units of 186 fF, grouped 8, 4, 2, 1; every unit is its own instance
-xc3_0 t3 p2 cap_cmim w=11.15u l=11.15u
-xc3_1 t3 p2 cap_cmim w=11.15u l=11.15u
-xc3_2 t3 p2 cap_cmim w=11.15u l=11.15u
-xc3_3 t3 p2 cap_cmim w=11.15u l=11.15u
-xc3_4 t3 p2 cap_cmim w=11.15u l=11.15u
-xc3_5 t3 p2 cap_cmim w=11.15u l=11.15u
-xc3_6 t3 p2 cap_cmim w=11.15u l=11.15u
-xc3_7 t3 p2 cap_cmim w=11.15u l=11.15u
-xc2_0 t2 p2 cap_cmim w=11.15u l=11.15u
-xc2_1 t2 p2 cap_cmim w=11.15u l=11.15u
-xc2_2 t2 p2 cap_cmim w=11.15u l=11.15u
-xc2_3 t2 p2 cap_cmim w=11.15u l=11.15u
-xc1_0 t1 p2 cap_cmim w=11.15u l=11.15u
-xc1_1 t1 p2 cap_cmim w=11.15u l=11.15u
-xc0_0 t0 p2 cap_cmim w=11.15u l=11.15u
+* 15 units of 150 fF, grouped 8, 4, 2, 1; every unit is its own instance
+* The unit is sized for about 1.6 mV a photon at typical.
+xc3_0 t3 p2 cap_cmim w=10u l=10u
+xc3_1 t3 p2 cap_cmim w=10u l=10u
+xc3_2 t3 p2 cap_cmim w=10u l=10u
+xc3_3 t3 p2 cap_cmim w=10u l=10u
+xc3_4 t3 p2 cap_cmim w=10u l=10u
+xc3_5 t3 p2 cap_cmim w=10u l=10u
+xc3_6 t3 p2 cap_cmim w=10u l=10u
+xc3_7 t3 p2 cap_cmim w=10u l=10u
+xc2_0 t2 p2 cap_cmim w=10u l=10u
+xc2_1 t2 p2 cap_cmim w=10u l=10u
+xc2_2 t2 p2 cap_cmim w=10u l=10u
+xc2_3 t2 p2 cap_cmim w=10u l=10u
+xc1_0 t1 p2 cap_cmim w=10u l=10u
+xc1_1 t1 p2 cap_cmim w=10u l=10u
+xc0_0 t0 p2 cap_cmim w=10u l=10u
 
 * GAIN ENABLES
 * Widths follow the capacitance, so every branch has the same time constant.
