@@ -142,6 +142,21 @@ FCF and drivers
   slow_cold where the block benches fed 10 uA, and the starved OTA settled the store too slowly (the store
   block bench at 1.5 times less bias reads -1.16 mV, as the channel did). The FCF benches now take the bias
   that the channel gives.
+- **PMOS output cut off by the SAR-DAC dump at slow_cold.** The upward dump lifted the first-stage output and
+  the PMOS gate and cut the output device off, so the output undershot 30 to 50 mV. A clamp (xmfp, with a
+  replica reference filtered on 1 pF) keeps a minimum current in the PMOS output.
+- **10 ns settling tail at slow_cold.** The fast path through the feed-forward capacitor into the PMOS gate
+  fought the slow path through the class-AB control. Without the capacitor the slow_cold store errors went
+  from -0.94 / -1.63 to +0.08 / -0.13 mV. The price is that the control device's noise now reaches the
+  output, and the sampled pair term rose from 140 to 194 uV.
+- **Ringing undershoot at slow_cold once the currents were cut.** The zero resistor went from 2.1 to 3.2 kOhm.
+- **Pre-charge 24 mV short.** The 1 kOhm p2 switch did not finish the 10 ns pre-charge. At 0.25 kOhm it does,
+  and the pre-charge loop keeps 56 deg or more.
+- **SAR-DAC fixture switch too slow at the top of the range.** At 2 um by 0.45 um its plate trailed the output
+  by 2 mV at 40 ns at slow_cold; it is 6.6 um by 0.6 um now, at most 1.6 ns with the 2.5 pF.
+- **Cutting the OTA's control branch or output rest current further failed the slow_cold falling step**
+  (0.8 to 1.0 mV), so both stay. The OTA averages 91.8 uA over a frame at typical, and its input pair runs at
+  0.46 mS, below the plan's 0.7 mS.
 
 Periphery
 ---------
