@@ -57,7 +57,7 @@ rdc_fcf fcf_out fcf_sum 50k
 idc_fcf 0 fcf_sum dc {ishift}
 
 * VPRE BUFFER, reservoir and the average pre-charge current of a running frame
-xvpre_buffer xbias.vpretap vpre_y vpre_x xbias.pref vdda 0 bias_vpre
+xvpre_buffer xbias.prein vpre_x vpre_y xbias.pref vdda 0 bias_vpre
 vprobe_vpre vpre_x vpre_y dc 0 ac 0
 iprobe_vpre 0 vpre_x dc 0 ac 0
 xvpre_c1 vpre_y 0 cap_cmim w=91u l=91u

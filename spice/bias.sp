@@ -91,11 +91,15 @@ xmnkill2 kick2 vcsatap vssa vssa sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68
 xmnstart2 pref kick2 vssa vssa sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * STRING
-* The vpre tap sits 8 mV under 0.20 V, half the reservoir's rise at the pre-charge, so that the
-* level sampled at the end of the pre-charge is 0.20 V.
+* The vpre tap sits 19 mV under 0.20 V, the reservoir's rise at the pre-charge and the follower's offset
+* under the average pre-charge current, so that the level sampled at the end of the pre-charge is 0.20 V.
+* The top two taps carry 2 pF each to ground against the drain junction of the string cascode, which
+* otherwise lifts them by several mV at a fast vdda step.
 xrs1 vcsatap vfcftap vssa rppd w=0.5u l=91u
-xrs2 vfcftap vpretap vssa rppd w=0.5u l=232u
-xrs3 vpretap vssa vssa rppd w=0.5u l=145u
+xrs2 vfcftap vpretap vssa rppd w=0.5u l=240u
+xrs3 vpretap vssa vssa rppd w=0.5u l=137u
+xcsatap vcsatap vssa cap_cmim w=36.5u l=36.5u
+xcfcftap vfcftap vssa cap_cmim w=36.5u l=36.5u
 
 * QUIET LINES
 xrfcsa vcsatap vcsa vssa rppd w=0.5u l=20u
@@ -107,9 +111,12 @@ xrffcf vfcftap vfcf vssa rhigh w=0.5u l=368u
 xccsa vcsa vssa cap_cmim w=42u l=42u
 xcfcf vfcf vssa cap_cmim w=31.6u l=31.6u
 xcpre vpretap vssa cap_cmim w=15u l=15u
+* The buffer's input pair kicks its gate at a supply step, so it reads the tap through 50 kOhm on 4 pF.
+xrprein vpretap prein vssa rppd w=0.5u l=100u
+xcprein prein vssa cap_cmim w=51.6u l=51.6u
 
 * BUFFERS
-xvprebuf vpretap vpre vpre pref vdda vssa bias_vpre
+xvprebuf prein vpre vpre pref vdda vssa bias_vpre
 xvdumpbuf vcsa vdump vdump pref nself vdda vssa bias_vdump
 
 * RESERVOIRS
@@ -122,35 +129,69 @@ xcdump vdump vssa cap_cmim w=90u l=90u
 .ends bias
 
 * VPRE BUFFER
-* The line sits at 0.20 V, so the pair is PMOS, and the pass device sinks, because every pre-charge
-* drives charge into vpre. The 40 pF Miller capacitor keeps the buffer's own noise on the reservoir
-* near 30 uV and lets the sink act as a diode to the pre-charge step.
-.subckt bias_vpre ref sense out pref vdda vssa
-xmtail tail pref vdda vdda sg13_lv_pmos w=16u l=4u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u ; 2.5 uA, slews the Miller capacitor within the start-up time
-xmpp gate ref tail vdda sg13_lv_pmos w=32u l=8u ng=1 ad=10.88p as=10.88p pd=64.68u ps=64.68u ; gm/ID 21, large against 1/f
-xmpn load sense tail vdda sg13_lv_pmos w=32u l=8u ng=1 ad=10.88p as=10.88p pd=64.68u ps=64.68u
+* Every pre-charge lifts vpre by 17 mV, and the zero level of the next frame must not remember it, so the
+* output is a flipped follower that pulls the reservoir back within a frame (0.7 mS, 70 ns on 50 pF). Its
+* noise is then set by the reservoir and the follower's gm, not by a Miller capacitor. The level comes from a
+* third-scale replica held on the tap by a slow amplifier, which never sees the pre-charge.
+.subckt bias_vpre ref sink out pref vdda vssa
+
+* FOLLOWER
+xmsource1 x pref vdda vdda sg13_lv_pmos w=16u l=4u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u ; 2.5 uA each
+xmsource2 x pref vdda vdda sg13_lv_pmos w=16u l=4u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xmsource3 x pref vdda vdda sg13_lv_pmos w=16u l=4u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xmf1 x gate out vssa sg13_lv_nmos w=7u l=2u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u ; gm/ID 20, its gm sets the noise
+xmf2 x gate out vssa sg13_lv_nmos w=7u l=2u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u
+xmf3 x gate out vssa sg13_lv_nmos w=7u l=2u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u
+xmd1 x x vssa vssa sg13_lv_nmos w=0.3u l=4u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; strong inversion lifts x 0.12 V over vpre, so the follower stays saturated at fast_hot
+xmd2 x x vssa vssa sg13_lv_nmos w=0.3u l=4u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmd3 x x vssa vssa sg13_lv_nmos w=0.3u l=4u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmsink1 sink x vssa vssa sg13_lv_nmos w=1.5u l=4u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; five times the diode, the loop's gain
+xmsink2 sink x vssa vssa sg13_lv_nmos w=1.5u l=4u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xmsink3 sink x vssa vssa sg13_lv_nmos w=1.5u l=4u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xw1 x vssa cparasitic c=20f
+
+* REPLICA
+xmsourcer xr pref vdda vdda sg13_lv_pmos w=16u l=4u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xmfr xr gate rep vssa sg13_lv_nmos w=7u l=2u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u
+xmdr xr xr vssa vssa sg13_lv_nmos w=0.3u l=4u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmsinkr rep xr vssa vssa sg13_lv_nmos w=1.5u l=4u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xcrep rep vssa cap_cmim w=90u l=90u ; the replica's own reservoir, so that its follower is as stable as the main one
+xw2 xr vssa cparasitic c=10f
+
+* LEVEL AMPLIFIER
+xmtail1 tail pref vdda vdda sg13_lv_pmos w=16u l=4u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u ; 7.5 uA in all
+xmtail2 tail pref vdda vdda sg13_lv_pmos w=16u l=4u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xmtail3 tail pref vdda vdda sg13_lv_pmos w=16u l=4u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xmpp load ref tail tail sg13_lv_pmos w=32u l=8u ng=1 ad=10.88p as=10.88p pd=64.68u ps=64.68u ; large against 1/f, well on the source so a supply step leaves the inputs
+xmpn gate rep tail tail sg13_lv_pmos w=32u l=8u ng=1 ad=10.88p as=10.88p pd=64.68u ps=64.68u
 xmnd load load vssa vssa sg13_lv_nmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmno gate load vssa vssa sg13_lv_nmos w=4u l=16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmsink out gate vssa vssa sg13_lv_nmos w=10u l=4u ng=2 ad=1.7p as=1.7p pd=12.04u ps=12.04u ; 5 uA at 0.2 V
-xmsource out pref vdda vdda sg13_lv_pmos w=16u l=4u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u ; 2.5 uA keeps the sink on with the clock stopped and charges the reservoir at start-up
-xcc1 gate out cap_cmim w=82u l=82u
-xcc2 gate out cap_cmim w=82u l=82u
-xcc3 gate out cap_cmim w=82u l=82u
-xcc4 gate out cap_cmim w=82u l=82u
-xw1 gate vssa cparasitic c=10f
+* The gate line carries 40 pF, so the amplifier's and the replica's noise reach the followers as about kT/C.
+xcg1 gate vssa cap_cmim w=82u l=82u
+xcg2 gate vssa cap_cmim w=82u l=82u
+xcg3 gate vssa cap_cmim w=82u l=82u
+xcg4 gate vssa cap_cmim w=82u l=82u
 .ends bias_vpre
 
 * VDUMP BUFFER
-* The dump current of the injection mirror flows into vdump, so the pass device sinks.
+* The dump current of the injection mirror flows into vdump, so the pass device sinks. The first stage is
+* a symmetrical OTA: both pair drains sit on diodes at the same level, so the gate can rest anywhere
+* between 0.5 and 0.9 V over the corners without an offset from the pair.
 .subckt bias_vdump ref sense out pref nself vdda vssa
-xmtail tail nself vssa vssa sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmnp load sense tail vssa sg13_lv_nmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; long for gain, the gate rests far from the diode level
-xmnn gate ref tail vssa sg13_lv_nmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmpd load load vdda vdda sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmpo gate load vdda vdda sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* The gate cannot fall below the tail near 0.3 V, so the sink stands on a diode that lifts its gate.
-xmsink out gate lift vssa sg13_lv_nmos w=2u l=0.25u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmlift lift lift vssa vssa sg13_lv_nmos w=2u l=0.25u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmtail1 tail nself vssa vssa sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; 1.3 uA in all, slews the Miller capacitor within the start-up time
+xmtail2 tail nself vssa vssa sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmtail3 tail nself vssa vssa sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmna pa ref tail vssa sg13_lv_nmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmnb pb sense tail vssa sg13_lv_nmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmpa pa pa vdda vdda sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmpb pb pb vdda vdda sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmpc gate pb vdda vdda sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmpe na pa vdda vdda sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmnd na na vssa vssa sg13_lv_nmos w=0.3u l=16u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; long and in strong inversion, so the drain levels of the pair add little
+xmne gate na vssa vssa sg13_lv_nmos w=0.3u l=16u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* The sink stands on a diode, which keeps the gate off the low end at fast_hot.
+xmsink out gate lift vssa sg13_lv_nmos w=6u l=0.25u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xmlift lift lift vssa vssa sg13_lv_nmos w=6u l=0.25u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 xmsource out pref vdda vdda sg13_lv_pmos w=16u l=4u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u ; 2.5 uA charges the line at start-up
 xcc gate out cap_cmim w=82u l=82u ; 10 pF against the 12 pF line
 xw1 gate vssa cparasitic c=10f

@@ -51,11 +51,25 @@ setplot noise2
 let vn = onoise_total*1e6
 echo "vpre_noise_uv = $&vn"
 
-* FORTY FRAMES OF PRE-CHARGE
+* FORTY FRAMES OF PRE-CHARGE FROM THE OPERATING POINT
+* The zero level is vpre at the end of each pre-charge. From the second frame on it must sit on the last one.
 setplot const
 alter vnoisesw dc = $supply_level
-save v(vpre) v(p1) v(p2) i(vsupply) v(xdut.xvprebuf.gate)
+save v(vpre) v(p1) v(p2) i(vsupply) v(xdut.xvprebuf.gate) v(xdut.xvprebuf.x) v(xdut.xvprebuf.rep)
 tran 0.2n 8u
+meas tran first_sample find v(vpre) at=19.9n
+let worst = 0
+let frame = 1
+while frame < 39
+  let at_sample = frame*200n + 19.9n
+  meas tran sample find v(vpre) at=$&at_sample
+  meas tran last_sample find v(vpre) at=7.8199u
+  let error = abs(sample - last_sample)
+  if error > worst
+    let worst = error
+  end
+  let frame = frame + 1
+end
 meas tran before_last find v(vpre) at=7.81u
 meas tran sampled_last find v(vpre) at=7.8199u
 meas tran sampled_prev find v(vpre) at=7.6199u
@@ -72,6 +86,10 @@ let drift = (sampled_last - sampled_early)*1e6
 let recovery = (before_next - before_last)*1e6
 let across = across_p2 - across_p1
 let charge = across*2.8e-12*1e12
+let first_error = (first_sample - sampled_last)*1e6
+let later_error = worst*1e6
+echo "first_frame_error_uv = $&first_error"
+echo "later_frame_error_uv = $&later_error"
 echo "vpre_sampled = $&sampled_last"
 echo "vpre_average = $&vpre_avg"
 echo "vpre_rise_mv = $&rise"
