@@ -64,9 +64,13 @@ foreach order 0 1
     reset
     let ramp_end = 2u + 2*ramp_value
     let stop = ramp_end + 16u
-    * The step is capped at 20 ns: at slow_cold the reference's HBT otherwise stalls the time step
-    * while vdda passes 0.65 V on the slow ramp.
-    tran 5n $&stop 0 20n
+    * On the slow ramps the step is capped at 5 ns, because at slow_cold the reference's HBT otherwise
+    * stalls the time step while vdda passes 0.65 V (20 ns and 10 ns caps still fail).
+    if ramp_value > 1u
+      tran 5n $&stop 0 5n
+    else
+      tran 5n $&stop
+    end
     linearize vcsa vfcf vpre vdump vtune vddh pha_h s0_h rst_h injb_h i(vm_csa) i(vm_fcf) i(vm_tune) i(vm_dac)
     let s0_off = v(vddh) - v(s0_h)
     let rst_off = v(vddh) - v(rst_h)

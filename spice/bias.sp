@@ -130,7 +130,7 @@ xcdump vdump vssa cap_cmim w=90u l=90u
 
 * VPRE BUFFER
 * Every pre-charge lifts vpre by 17 mV, and the zero level of the next frame must not remember it, so the
-* output is a flipped follower that pulls the reservoir back within a frame (0.7 mS, 70 ns on 50 pF). Its
+* output is a flipped follower that pulls the reservoir back within a frame (about 40 ns on 50 pF). Its
 * noise is then set by the reservoir and the follower's gm, not by a Miller capacitor. The level comes from a
 * third-scale replica held on the tap by a slow amplifier, which never sees the pre-charge.
 .subckt bias_vpre ref sink out pref vdda vssa
@@ -142,7 +142,7 @@ xmsource3 x pref vdda vdda sg13_lv_pmos w=16u l=4u ng=1 ad=5.44p as=5.44p pd=32.
 xmf1 x gate out vssa sg13_lv_nmos w=7u l=2u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u ; gm/ID 20, its gm sets the noise
 xmf2 x gate out vssa sg13_lv_nmos w=7u l=2u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u
 xmf3 x gate out vssa sg13_lv_nmos w=7u l=2u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u
-xmd1 x x vssa vssa sg13_lv_nmos w=0.3u l=4u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; strong inversion lifts x 0.12 V over vpre, so the follower stays saturated at fast_hot
+xmd1 x x vssa vssa sg13_lv_nmos w=0.3u l=4u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; strong inversion holds x well above vpre, so the follower stays saturated at fast_hot
 xmd2 x x vssa vssa sg13_lv_nmos w=0.3u l=4u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xmd3 x x vssa vssa sg13_lv_nmos w=0.3u l=4u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xmsink1 sink x vssa vssa sg13_lv_nmos w=1.5u l=4u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; five times the diode, the loop's gain

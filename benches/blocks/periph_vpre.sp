@@ -58,12 +58,12 @@ alter vnoisesw dc = $supply_level
 save v(vpre) v(p1) v(p2) i(vsupply) v(xdut.xvprebuf.gate) v(xdut.xvprebuf.x) v(xdut.xvprebuf.rep)
 tran 0.2n 8u
 meas tran first_sample find v(vpre) at=19.9n
+meas tran last_sample find v(vpre) at=7.8199u
 let worst = 0
 let frame = 1
 while frame < 39
   let at_sample = frame*200n + 19.9n
   meas tran sample find v(vpre) at=$&at_sample
-  meas tran last_sample find v(vpre) at=7.8199u
   let error = abs(sample - last_sample)
   if error > worst
     let worst = error
