@@ -70,7 +70,7 @@ xvpre_rgen vpre_gen 0 0 rppd w=0.5u l=290u
 xvpre_load vpre_y vpre_gen vdda vdda sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 4.2 uA
 
 * VDUMP BUFFER, reservoir, no injection current
-xvdump_buffer vcsa vdump_y vdump_x xbias.pref xbias.ncore vdda 0 bias_vdump
+xvdump_buffer vcsa vdump_y vdump_x xbias.pref xbias.nself vdda 0 bias_vdump
 vprobe_vdump vdump_x vdump_y dc 0 ac 0
 iprobe_vdump 0 vdump_x dc 0 ac 0
 xvdump_c1 vdump_y 0 cap_cmim w=90u l=90u

@@ -47,6 +47,10 @@ xmncbias vcp ncore vssa vssa sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.
 * Self-heating is off: at 1 uA it is below 0.1 K, and its thermal node upsets the operating point.
 xq1 nodea nodea vssa vssa npn13G2 Nx=1 selft=0
 xq2 nodeq nodeq vssa vssa npn13G2 Nx=8 selft=0
+* 0.2 pF on each HBT node. Without them the transient solver stalls on xq1 at slow_cold while vdda
+* ramps in 100 ns.
+xcqa nodea vssa cap_cmim w=11.5u l=11.5u
+xcqb nodeq vssa cap_cmim w=11.5u l=11.5u
 xr0 nodeb nodeq vssa rppd w=0.5u l=115u
 xr1a nodea r1a1 vssa rppd w=0.5u l=98u
 xr1b r1a1 r1a2 vssa rppd w=0.5u l=98u
