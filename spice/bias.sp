@@ -48,7 +48,7 @@ xmncbias vcp ncore vssa vssa sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.
 xq1 nodea nodea vssa vssa npn13G2 Nx=1 selft=0
 xq2 nodeq nodeq vssa vssa npn13G2 Nx=8 selft=0
 * 0.2 pF on each HBT node. Without them the transient solver stalls on xq1 at slow_cold while vdda
-* ramps in 100 ns.
+* ramps in 100 ns (50 fF still stalls on the 10 us ramp).
 xcqa nodea vssa cap_cmim w=11.5u l=11.5u
 xcqb nodeq vssa cap_cmim w=11.5u l=11.5u
 xr0 nodeb nodeq vssa rppd w=0.5u l=115u
@@ -107,11 +107,11 @@ xcfcftap vfcftap vssa cap_cmim w=36.5u l=36.5u
 
 * QUIET LINES
 xrfcsa vcsatap vcsa vssa rppd w=0.5u l=20u
-* vfcf moves the output within a frame, so its line is filtered at 1.5 us. A supply step then reaches it
-* at an eighth of its final size by the end of the frame. The filter is 1 MOhm of rhigh on 1.5 pF,
-* because the string charges the capacitor at start-up and a larger one holds the whole string back.
-* vcsa is held in the pixel and needs less.
-xrffcf vfcftap vfcf vssa rhigh w=0.5u l=368u
+* vfcf moves the output within a frame, so its line is filtered at 0.75 us (0.5 MOhm of rhigh on 1.5 pF).
+* The string's own move after a supply step then reaches it at about a seventh within a frame. A longer
+* filter holds back the start-up, because the string charges the capacitor. vcsa is held in the pixel
+* and needs less.
+xrffcf vfcftap vfcf vssa rhigh w=0.5u l=184u
 xccsa vcsa vssa cap_cmim w=42u l=42u
 xcfcf vfcf vssa cap_cmim w=31.6u l=31.6u
 xcpre vpretap vssa cap_cmim w=15u l=15u
