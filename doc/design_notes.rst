@@ -195,6 +195,20 @@ Periphery
 - **The tune loop was half of a channel frame.** On the divided clock the gain bench took 62 s a frame at
   typical (78 s before, 31 s with the clock held), because the first divider stage and the clock buffers
   still switch at 100 MHz.
+- **vpre drifted after the operating point.** The first Miller-compensated vpre buffer took 6 us to take up
+  the pre-charge's 4.2 uA, so every channel bench's zero level ran 7 to 14 mV a frame in its first frames, and
+  any slow integrating loop holds the running level about 8.5 mV off the operating point. A flipped follower
+  now pulls the reservoir back within about 40 ns after each pre-charge, and a third-scale replica on its own
+  reservoir, held on the tap by a slow amplifier, sets the level. Frames 2 to 40 sit within 67 uV of the last.
+- **Supply steps kicked the string taps.** The vpre buffer's input pair, its wells on vdda, lifted the vpre tap
+  by 17 mV for a 1 ns step, and the string cascode's drain junction lifted vcsatap by 5.7 mV. The wells sit
+  on the tail now, the buffer reads the tap through 50 kOhm on 4 pF, and the top taps carry 2 pF.
+- **vdump 10 mV off vcsa at slow_cold.** Its first stage sat at 0.99 V with vdda at 1.08 V and its two drains
+  far apart. A symmetrical amplifier with a long mirror brings it within 2.1 mV at every corner.
+- **Start-up aborted at slow_cold** with "timestep too small" on an HBT. 0.2 pF on the HBT nodes and a 5 ns
+  step limit on the slow ramps let it run; this mends the solver, not the circuit.
+- **vfcf moved 578 uV within a frame after a 50 mV step in the channel**, where the string alone gives 20 uV.
+  The pixel's and the tune loop's inputs couple the step onto the high-impedance vfcf line. Open.
 
 Layout
 ------
