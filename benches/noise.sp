@@ -23,14 +23,17 @@ vtune vtune 0 {vtune_set}
 * FRONT END
 xsensor det 0 cap_cmim w=8.165u l=8.165u
 iinput 0 det dc 0 ac 1
-* The reference hold switch is open through the windows. Its gate sits in weak inversion, so the held node
-* keeps a DC path for the operating point while its own noise and the vcsa line's fall far below 1 kHz.
-vhold hold_gate 0 {vddh < 2.4 ? 1.35 : (vddh > 2.6 ? 1.05 : 1.2)}
+* The reference hold switch is open through the windows, as in a frame. The held node then has no DC path of
+* its own, and the pair's gate leakage (about 7 pA at slow_cold) would set its level, so a noiseless 10 MOhm from
+* vcsa holds it where the hold leaves it. Its corner with the 465 fF hold capacitor lies near 34 kHz, where the
+* gated weight is 1e-4 of its peak.
+vhold hold_gate 0 0
 xcore det vcsa csa_out 0 hold_gate vinj 0 vddh vdump ib_csa vdda 0 csa_core
+rref vcsa xcore.ref 10meg noisy=0
 rdc det csa_out 1g noisy=0
-* At slow_cold gmin and source stepping fail here, and the transient fallback leaves the CSA railed. The
-* nodeset starts the search at the rest level and moves nothing at the solution.
-.nodeset v(det)=0.62 v(csa_out)=0.62 v(xcore.ref)=0.62 v(fcf_out)=0.5
+* The nodeset starts the search at the rest levels (vcsa 0.62 V at every corner, csa_out 0.63 to 0.65 V) and
+* moves nothing at the solution.
+.nodeset v(det)=0.62 v(csa_out)=0.64 v(xcore.ref)=0.62 v(fcf_out)=0.5
 xrin csa_out sum vtune vddh 0 rin
 vmeter sum virtual 0
 vvirtual virtual 0 0.5
