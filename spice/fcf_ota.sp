@@ -50,9 +50,10 @@ xmpo out gp vdda vdda sg13_lv_pmos w=30u l=0.3u ng=6 ad=1.7p as=1.7p pd=10.68u p
 
 * COMPENSATION
 * The Miller capacitor sets the closed-loop time constant near 3.9 ns with the
-* pair's 0.46 mS. The zero resistor damps the store loop, whose undershoot after
-* an upward SAR-DAC dump otherwise rings past 40 ns at slow_cold.
-xrz out z vssa rppd w=1u l=12u  ; 3.2 kOhm
+* pair's 0.46 mS. The zero resistor sets the undershoot after an upward SAR-DAC
+* dump at slow_cold. With the 150 fF array units 3.2 kOhm left a 0.65 mV tail at
+* 40 ns and 4.2 kOhm 1.4 mV, while 2.4 kOhm keeps the store margin near 50 deg.
+xrz out z vssa rppd w=1u l=9u  ; 2.4 kOhm
 xcc z a cap_cmim w=26.8u l=26.8u  ; 1.08 pF
 
 * WIRING

@@ -37,7 +37,7 @@ xp2 p2 gp out 0 sg13_hv_nmos w=12u l=0.6u ng=2 ad=2.04p as=2.04p pd=13.36u ps=13
 xr2 x gp out 0 sg13_hv_nmos w=4u l=0.6u ng=1 ad=1.36p as=1.36p pd=9.28u ps=9.28u
 xe p1 vgate t 0 sg13_hv_nmos w=20u l=0.6u ng=4 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 vgate vgate 0 {vddh}
-xc t p2 cap_cmim w=43.2u l=43.2u
+xc t p2 cap_cmim w=38.7u l=38.7u
 * the amplifier's input pair sits on x in the circuit, so a copy of its gate load stays there
 xinput 0 x 0 0 sg13_lv_nmos w=36u l=0.5u ng=6 ad=4.08p as=4.08p pd=28.1u ps=28.1u
 xwx x 0 cparasitic c=110f
