@@ -96,7 +96,7 @@ noise v(sense) iinput dec 40 1k 3g 1
 setplot previous
 write noise_front.raw
 
-* GATED: AMPLIFIER AND VFCF LINE, INPUT-REFERRED FROM THE UNITY-GAIN PRE-CHARGE
+* GATED: AMPLIFIER AND VFCF LINE ON THE SUMMING NODE, FROM THE UNITY-GAIN PRE-CHARGE
 noise v(fcf_out) vfcf_ac dec 40 1k 3g 1
 setplot previous
 write noise_amplifier.raw

@@ -218,9 +218,9 @@ def dac(values, folder):
 
 def noise(values, folder):
     """ENC estimate from the noise bench's spectra, every term printed. Gated terms: the front end's current
-    into the summing node, and the amplifier's and the vfcf line's input noise through R_in. Sampled terms:
-    the capacitor voltage at the end of the pre-charge and the SAR-DAC plate in store, whose shared part
-    (amplifier, bias lines) enters as the difference of the two samples, and the vpre line once."""
+    into the summing node, and the amplifier's and the vfcf line's noise on that node, driven through R_in.
+    Sampled terms: the capacitor voltage at the end of the pre-charge and the SAR-DAC plate in store, whose
+    shared part (amplifier, bias lines) enters as the difference of the two samples, and the vpre line once."""
     folder = Path(folder)
     charge_gain, r_in, c_fcf = need(values, "charge_gain", "r_in", "c_fcf")
     f_gated, f_pair, f_once, dt = need(values, "f_low_gated_hz", "f_low_pair_hz", "f_low_once_hz", "pair_dt_s")
@@ -241,9 +241,11 @@ def noise(values, folder):
 
     # gated
     front = enc.group_spectra(runs["front"], {"rin": ["xrin"]})
+    # The summing node follows the amplifier's input noise only within the loop bandwidth. Above it the
+    # input-referred density grows as the closed-loop gain falls, faster than |G(f)|^2 falls, so the node's
+    # own noise in unity gain drives R_in instead. It overstates the signal window, whose loop is slower.
     amplifier = enc.group_spectra(runs["amplifier"], {"amplifier": ["xota"], "line": ["xbias"]})
-    gain_squared = runs["amplifier"]["onoise_spectrum"] / runs["amplifier"]["inoise_spectrum"]
-    through_rin = 1.0 / (gain_squared * r_in**2)
+    through_rin = 1.0 / r_in**2
     terms = {
         "enc_csa_e": enc.gated_electrons(freq, front["rest"], charge_gain, f_gated),
         "enc_rin_e": enc.gated_electrons(freq, front["rin"], charge_gain, f_gated),

@@ -205,6 +205,41 @@ def test_noise_run_known_terms(capsys):
     assert figures["f_low_pair_hz"] == 1e3
 
 
+def roll_off_amplifier_run(folder, corner):
+    # the unity-gain output falls as one pole above the corner while the input-referred density stays flat
+    path = folder / "noise_amplifier.raw"
+    lines = path.read_text().splitlines()
+    start = lines.index("Values:") + 1
+    names = [line.split("\t")[2] for line in lines[lines.index("Variables:") + 1:start - 1]]
+    out, position, frequency = [], 0, None
+    for line in lines[start:]:
+        fields = line.split()
+        if len(fields) == 2:
+            frequency, position = float(fields[1]), 1
+        elif len(fields) == 1:
+            value = float(fields[0])
+            if names[position].startswith("onoise"):
+                value /= 1 + (frequency / corner) ** 2
+            line, position = f"\t{value:.15e}", position + 1
+        out.append(line)
+    path.write_text("\n".join(lines[:start] + out) + "\n")
+
+
+def test_noise_amplifier_term_follows_the_summing_node(tmp_path, capsys):
+    shutil.copytree(CASES / "noise_run", tmp_path / "case")
+    flat = noise_figures(tmp_path / "case", capsys)
+    roll_off_amplifier_run(tmp_path / "case", 8e6)
+    rolled = noise_figures(tmp_path / "case", capsys)
+    # |G(f)|^2 of the two 50 ns windows 10 ns apart, on a grid fine enough for its ripple
+    freq = np.arange(1e3, 10**9.5, 2e4)
+    box = 50e-9 * np.sinc(freq * 50e-9)
+    weight = box**2 * 4 * np.sin(np.pi * freq * 60e-9) ** 2
+    ratio = math.sqrt(np.sum(weight / (1 + (freq / 8e6) ** 2)) / np.sum(weight))
+    assert ratio < 0.9
+    assert rolled["enc_ota_rin_e"] == pytest.approx(flat["enc_ota_rin_e"] * ratio, rel=0.01)
+    assert rolled["enc_vfcf_rin_e"] == pytest.approx(flat["enc_vfcf_rin_e"] * ratio, rel=0.01)
+
+
 def write_startup(folder, name, ramp_end, settle, final=0.5):
     # a first-order rise to final that enters its 1 % band settle seconds after ramp_end, and a current at rest
     time = np.linspace(0, ramp_end + 40e-6, 4001)
