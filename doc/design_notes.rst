@@ -157,6 +157,18 @@ FCF and drivers
 - **Cutting the OTA's control branch or output rest current further failed the slow_cold falling step**
   (0.8 to 1.0 mV), so both stay. The OTA averages 91.8 uA over a frame at typical, and its input pair runs at
   0.46 mS, below the plan's 0.7 mS.
+- **The noise bench's held reference sat 3 to 7 mV off vcsa.** Its hold switch was biased in weak inversion
+  against 7 to 28 pA of leakage at the held node, and at slow_cold the transient fallback left the node where
+  its short ramp had put it. The switch is open in the bench, as in the windows, and a noiseless 10 MOhm from
+  vcsa sets the held node's level (a corner near 34 kHz, where the gated weight is 1e-4 of its peak).
+- **Store tail at slow_cold with the 150 fF units.** The larger swing made a bigger dump and a 44 mV undershoot
+  with the 3.2 kOhm zero resistor (falling error -0.65 mV). 2.4 kOhm brings it to 0.26 mV.
+- **The OTA's gated term grew above the loop bandwidth.** It referred the OTA's output noise to the summing
+  node through the closed-loop gain, which falls away above the bandwidth faster than the window weight, so
+  most of the term came from above 300 MHz and moved by 40 e- with the zero resistor alone. The term now
+  takes the summing node's own noise from a .noise run in unity gain (the pre-charge), an upper bound
+  because the loop is slower in the windows. A test rolls a flat input noise off above 8 MHz, where the old
+  method fails.
 
 Periphery
 ---------
