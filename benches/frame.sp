@@ -18,7 +18,7 @@ vstep vdda_step 0 0
 .option method=gear reltol=1e-4
 .control
 save out xsar.top xdut.csa_out xdut.xfcf.sum
-tran 0.1n 1210n
+tran 1n 1210n
 meas tran s0 find v(xsar.top) at=205n
 meas tran s1 find v(xsar.top) at=405n
 meas tran s2 find v(xsar.top) at=605n

@@ -17,7 +17,7 @@ vstep vdda_step 0 0
 .option method=gear reltol=1e-4
 .control
 save xsar.top
-tran 0.1n 1210n
+tran 1n 1210n
 meas tran level0 find v(xsar.top) at=405n
 meas tran level1 find v(xsar.top) at=605n
 meas tran level2 find v(xsar.top) at=805n

@@ -15,7 +15,7 @@ vstep vdda_step 0 0
 .option method=gear reltol=1e-4
 .control
 save xsar.top
-tran 0.1n 410n
+tran 1n 410n
 meas tran level0 find v(xsar.top) at=205n
 meas tran level1 find v(xsar.top) at=405n
 let zero_v = level0

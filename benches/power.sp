@@ -15,7 +15,7 @@ vstep vdda_step 0 0
 set wr_singlescale
 set wr_vecnames
 save i(vdda) i(vddh) vdda_source vddh_source
-tran 0.1n 610n
+tran 1n 610n
 linearize
 wrdata supply_current.dat i(vdda) i(vddh)
 meas tran vdd_v find v(vdda_source) at=300n

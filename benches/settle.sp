@@ -16,7 +16,7 @@ vstep vdda_step 0 0
 .option method=gear reltol=1e-4
 .control
 save xsar.top out
-tran 0.1n 1210n
+tran 1n 1210n
 meas tran rise_sampled find v(xsar.top) at=605n
 meas tran rise_final find v(xsar.top) at=805n
 meas tran fall_sampled find v(xsar.top) at=1005n

@@ -11,7 +11,7 @@ vstep vdda_step 0 pwl(0 0 {start+frame+step_at} 0 {start+frame+step_at+1n} {step
 .option method=gear reltol=1e-4
 .control
 save xsar.top xdut.vfcf xdut.vpre
-tran 0.1n 410n
+tran 1n 410n
 meas tran quiet find v(xsar.top) at=405n
 set quiet_value = "$&quiet"
 linearize xdut.vfcf xdut.vpre
@@ -24,7 +24,7 @@ foreach when 45n 69n 75n 81n 105n 129n
   alterparam step = 0.05
   alterparam step_at = $when
   reset
-  tran 0.1n 410n
+  tran 1n 410n
   meas tran stepped find v(xsar.top) at=405n
   echo stepped$index = $&stepped
   echo quiet$index = $quiet_value

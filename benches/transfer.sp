@@ -24,7 +24,7 @@ vstep vdda_step 0 0
 .option method=gear reltol=1e-4
 .control
 save xsar.top xdut.csa_out
-tran 0.1n 2610n
+tran 1n 2610n
 meas tran level0 find v(xsar.top) at=405n
 meas tran floor0 min v(xdut.csa_out) from=280n to=380n
 meas tran level1 find v(xsar.top) at=605n

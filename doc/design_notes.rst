@@ -221,6 +221,10 @@ Periphery
   step limit on the slow ramps let it run; this mends the solver, not the circuit.
 - **vfcf moved 578 uV within a frame after a 50 mV step in the channel**, where the string alone gives 20 uV.
   The pixel's and the tune loop's inputs couple the step onto the high-impedance vfcf line. Open.
+- **The channel benches' print step capped the time step.** With ``tran 0.1n``, ngspice takes no step
+  longer than 0.1 ns, even where nothing moves. At 1 ns the gain bench ran in 357 s instead of 474 s at
+  typical; every frame's output moved by the same 0.24 mV and the differences between frames by at most
+  0.02 mV, so the benches print at 1 ns and leave the step to the truncation control.
 
 Layout
 ------
