@@ -290,3 +290,46 @@ Channel and benches
 - **The supply post script refused its own log.** A measure inside a loop prints its name once a pass, so
   the log held ``stepped`` six times with different values. A name printed twice is now refused only where
   a figure uses it.
+
+Open rows and their attempts
+----------------------------
+
+Three binding rows are still missed. Each attempt below was run on the channel or on the block named, and
+the rows stand in ``signoff/pending`` with their best figure.
+
+- **ENC (130 e-).**
+
+  1. First cut: 858 / 1012 / 917 e- (typical / slow_cold / fast_hot). The FCF amplifier's voltage noise on
+     the summing node and its held output dominated, and the estimate counted the current through C_FCF as
+     gated.
+  2. Pre-charge turned round (p1 on vpre, a correlated double sample of the summing node), a 0.7 mS OTA,
+     and the estimate split into gated and sampled terms: 314 / 318 / 344 e-, of which vpre alone was 286 e-,
+     because the first vpre buffer carried 0.5 mV of noise.
+  3. vpre on a fast follower with a quiet replica loop (37 e-), a store clamp in the OTA and the OTA's gated
+     term taken from the summing node: 138 / 137 / 151 e- on the extracted core. The CSA alone gives 79 to
+     87 e- against its 76, and the OTA's sampled pair 83 to 89 e- against 40, because each of its samples
+     carries about 215 uV against 77. The OTA's input pair runs at 0.46 mS, below the 0.7 mS of the plan,
+     because the store settling at slow_cold took the current; the pair term is spread over a dozen devices,
+     so it needs about three times less output noise density or a slower loop.
+
+- **Supply step (0.8 mV).**
+
+  1. First cut: cascode gates against ground, 5.6 mV at typical; 8.3 / 10.2 / 8.0 mV once the CSA was
+     repaired.
+  2. CSA: cascode wells on their sources and input cascodes with a filtered gate. With an ideal bias the
+     CSA's lasting output shift is 0.03 / 0.03 / -0.30 mV, but with the bias block's currents the FCF reads
+     2.7 to 3.1 mV of it (supply_mismatch), because the CSA's bias current follows the step within the frame.
+  3. References: the string's rejection raised to 70 dB at DC and the taps shielded from the step. The
+     channel still reads about 9 mV at typical: vfcf moves 578 uV within the frame, coupled onto its
+     high-impedance line by the pixel's and the tune loop's inputs (20 uV from the string alone). A buffered
+     or pixel-held vfcf and a bias current that rejects the supply within a frame are the next steps.
+
+- **Settle (0.5 mV).**
+
+  1. First cut: 0.02 / 1.03 / 0.33 mV; the OTA was starved at slow_cold (6.7 uA of bias where its benches
+     fed 10 uA).
+  2. OTA with a minimum PMOS current in store, its benches fed the bias the channel gives: the store block
+     bench settles within 0.27 mV at every corner.
+  3. Zero resistor 2.4 kOhm for the 150 fF units: within 0.26 mV on the block bench. A zero frame after a full
+     frame still settles 1.5 to 1.9 mV higher than after a zero frame at slow_cold, a residue on the summing
+     node carried into the next baseline whose cause is not found.

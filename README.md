@@ -69,19 +69,20 @@ of the channel benches at slow_cold converges only by ngspice's transient fallba
 
 | file | block |
 |---|---|
-| `spice/csa_amp.sp` | CSA forward amplifier: folded cascode with clamped folding nodes, class-AB output, split Miller compensation |
+| `spice/csa_amp.sp` | CSA forward amplifier: folded cascode with a cascoded input pair, clamped folding nodes, class-AB output, split Miller compensation |
 | `spice/csa_feedback.sp` | compression NMOS, cap_cmim and reset switch |
 | `spice/inj_cell.sp` | pixel PMOS of the injection mirror and the steering pair |
-| `spice/csa_core.sp` | the three above with the reference hold; the block to be drawn |
+| `spice/csa_core.sp` | the three above with the reference hold; the drawn core |
 | `spice/rin.sp` | R_in with its trim device and S0, also the tune loop's replica |
 | `spice/fcf_ota.sp` | two-stage class-AB OTA with a slew-boosted input stage |
 | `spice/fcf.sp` | R_in, capacitor array in an H-bridge, two-step reset, OTA |
 | `spice/drivers.sp` | non-overlap logic on vdda and level shifters to vddh |
-| `spice/bias.sp` | constant-gm currents with start-up, bandgap-derived references, vpre and vdump buffers |
-| `spice/tune.sp` | replica of R_in servoed to a switched-capacitor resistor at 100 MHz |
+| `spice/bias.sp` | constant-gm currents with start-up, bandgap-derived references, the vpre buffer on its 50 pF reservoir, the vdump buffer |
+| `spice/tune.sp` | replica of R_in servoed to a switched-capacitor resistor on the clock divided by four |
 | `spice/inj_dac.sp` | 8-bit binary current-steering DAC, 108 nA per code, 4:1 into the pixel |
 | `spice/channel.sp` | the pixel and its periphery |
 | `rtl/sequencer.sv` | the frame sequencer |
+| `layout/csa_core.py` | the drawn core: the kit's PCells, made one at a time by KLayout, placed and wired by gdstk |
 
 ## Running
 
