@@ -95,13 +95,13 @@ xmnkill2 kick2 vcsatap vssa vssa sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68
 xmnstart2 pref kick2 vssa vssa sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * STRING
-* The vpre tap sits 19 mV under 0.20 V, the reservoir's rise at the pre-charge and the follower's offset
+* The vpre tap sits 16 mV under 0.20 V, the reservoir's rise at the pre-charge and the follower's offset
 * under the average pre-charge current, so that the level sampled at the end of the pre-charge is 0.20 V.
 * The top two taps carry 2 pF each to ground against the drain junction of the string cascode, which
 * otherwise lifts them by several mV at a fast vdda step.
 xrs1 vcsatap vfcftap vssa rppd w=0.5u l=91u
-xrs2 vfcftap vpretap vssa rppd w=0.5u l=240u
-xrs3 vpretap vssa vssa rppd w=0.5u l=137u
+xrs2 vfcftap vpretap vssa rppd w=0.5u l=238u
+xrs3 vpretap vssa vssa rppd w=0.5u l=139u
 xcsatap vcsatap vssa cap_cmim w=36.5u l=36.5u
 xcfcftap vfcftap vssa cap_cmim w=36.5u l=36.5u
 
@@ -124,7 +124,7 @@ xvprebuf prein vpre vpre pref vdda vssa bias_vpre
 xvdumpbuf vcsa vdump vdump pref nself vdda vssa bias_vdump
 
 * RESERVOIRS
-* The pre-charge returns 0.84 pC into vpre every frame, a 17 mV rise on these 50 pF.
+* The pre-charge returns 0.68 pC into vpre every frame, a 14 mV rise on these 50 pF.
 xcpre1 vpre vssa cap_cmim w=91u l=91u
 xcpre2 vpre vssa cap_cmim w=91u l=91u
 xcpre3 vpre vssa cap_cmim w=91u l=91u
@@ -133,7 +133,7 @@ xcdump vdump vssa cap_cmim w=90u l=90u
 .ends bias
 
 * VPRE BUFFER
-* Every pre-charge lifts vpre by 17 mV, and the zero level of the next frame must not remember it, so the
+* Every pre-charge lifts vpre by 14 mV, and the zero level of the next frame must not remember it, so the
 * output is a flipped follower that pulls the reservoir back within a frame (about 40 ns on 50 pF). Its
 * noise is then set by the reservoir and the follower's gm, not by a Miller capacitor. The level comes from a
 * third-scale replica held on the tap by a slow amplifier, which never sees the pre-charge.

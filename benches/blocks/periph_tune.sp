@@ -8,7 +8,7 @@ periph_tune: tune loop lock from its operating point, replica and pixel resistan
 
 vsupply vdda 0 {vdd}
 vtsupply vddt 0 {vdd}
-vhigh vddhs 0 pwl(0 {vddh} 1000n {vddh} 1001n {vddh+0.1})
+vhigh vddhs 0 pwl(0 {vddh} 2000n {vddh} 2001n {vddh+0.1})
 xrhigh vddhs vddh 0 rppd w=10u l=1u
 
 xbias vcsa vfcf vpre vdump ib_csa ib_fcf ib_tune ib_dac vdda 0 bias
@@ -37,18 +37,18 @@ xprobe qa pbs probe vddh 0 rin
 .control
 set num_threads=1
 save v(vtune) v(xdut.vt) v(xdut.x) v(xdut.fcfb) v(vddh) i(vma) i(vtsupply) i(vhigh) i(vqm)
-tran 0.1n 1300n
+tran 0.1n 2300n
 let rpix = 0.12/i(vma)
-meas tran rlock avg rpix from=760n to=1000n
-meas tran vtune_locked avg v(vtune) from=760n to=1000n
-meas tran xavg avg v(xdut.x) from=760n to=1000n
-meas tran fcfbavg avg v(xdut.fcfb) from=760n to=1000n
-meas tran tune_vdda_a avg i(vtsupply) from=760n to=1000n
-meas tran tune_vddh_a avg i(vhigh) from=760n to=1000n
-meas tran vddh_level avg v(vddh) from=760n to=1000n
-meas tran vtune_start find v(vtune) at=960n
-meas tran vtune_end find v(vtune) at=1000n
-meas tran rstep avg rpix from=1160n to=1300n
+meas tran rlock avg rpix from=1760n to=2000n
+meas tran vtune_locked avg v(vtune) from=1760n to=2000n
+meas tran xavg avg v(xdut.x) from=1760n to=2000n
+meas tran fcfbavg avg v(xdut.fcfb) from=1760n to=2000n
+meas tran tune_vdda_a avg i(vtsupply) from=1760n to=2000n
+meas tran tune_vddh_a avg i(vhigh) from=1760n to=2000n
+meas tran vddh_level avg v(vddh) from=1760n to=2000n
+meas tran vtune_start find v(vtune) at=1960n
+meas tran vtune_end find v(vtune) at=2000n
+meas tran rstep avg rpix from=2160n to=2300n
 let rk = rlock/1000
 echo "pixel_rin_kohm = $&rk"
 let xo = (xavg - fcfbavg)*1000
@@ -59,8 +59,8 @@ echo "rin_shift_per_100mv_vddh_pct = $&shift"
 * RIPPLE ON VTUNE
 * Peak to peak over the last period before the vddh step, less the drift across that period.
 let slope = (vtune_end - vtune_start)/40n
-let vflat = v(vtune) - slope*(time - 960n)
-meas tran vtune_pp pp vflat from=960n to=1000n
+let vflat = v(vtune) - slope*(time - 1960n)
+meas tran vtune_pp pp vflat from=1960n to=2000n
 let ripple = vtune_pp*1000
 echo "vtune_ripple_mv = $&ripple"
 let itune = -(tune_vdda_a + tune_vddh_a)*1e6
@@ -72,7 +72,7 @@ echo "tune_current_ua = $&itune"
 
 * ONE-PERIOD AVERAGES OF THE PIXEL RESISTANCE AND OF VTUNE
 let tp = period
-let nw = floor(1000n/tp)
+let nw = floor(2000n/tp)
 let rw = vector(nw)
 let vw = vector(nw)
 let i = 0
@@ -89,7 +89,7 @@ let dev = rw - rlock
 let vdev = vw - vtune_locked
 
 * LOCK FROM THE OPERATING POINT
-* vtune within 0.2 % and the pixel resistance within 1 % of their values at 760 to 1000 ns
+* vtune within 0.2 % and the pixel resistance within 1 % and 0.1 % of their values at 1760 to 2000 ns
 let i = nw - 1
 while i > 0
   if abs(vdev[i]) > 0.002*vtune_locked
@@ -108,6 +108,15 @@ while i > 0
 end
 let lock = (i + 1)*tp*1e9
 echo "lock_from_op_ns = $&lock"
+let i = nw - 1
+while i > 0
+  if abs(dev[i]) > 0.001*rlock
+    break
+  end
+  let i = i - 1
+end
+let lock = (i + 1)*tp*1e9
+echo "lock_0p1pct_ns = $&lock"
 let vstart = vw[0]
 let rstart = rw[0]/1000
 echo "vtune_at_op = $&vstart"
@@ -115,6 +124,8 @@ echo "pixel_rin_at_op_kohm = $&rstart"
 let i200 = floor(200n/tp) - 1
 let v200 = (vw[i200] - vtune_locked)/vtune_locked*100
 echo "vtune_error_at_200ns_pct = $&v200"
+let r200 = dev[i200]/rlock*100
+echo "rin_error_at_200ns_pct = $&r200"
 
 * PHASE MARGIN FROM THE RING-DOWN
 * Two successive half-cycle peaks give the damping of the dominant pole pair.

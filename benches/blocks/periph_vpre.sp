@@ -21,7 +21,7 @@ vfsh fshs 0 pulse(0 {vddh} 1n 1n 1n 8n 200n)
 vfpre fpres 0 pulse(0 {vddh} 11n 1n 1n 8n 200n)
 xrfsh fshs fsh 0 rppd w=0.5u l=2u
 xrfpre fpres fpre 0 rppd w=0.5u l=2u
-xcfcf p1 p2 cap_cmim w=43.2u l=43.2u
+xcfcf p1 p2 cap_cmim w=38.7u l=38.7u
 xshort p1 fsh p2 0 sg13_hv_nmos w=13.3u l=0.6u ng=1 ad=4.52p as=4.52p pd=26.6u ps=26.6u
 xhold p2 fsh sum 0 sg13_hv_nmos w=13.3u l=0.6u ng=1 ad=4.52p as=4.52p pd=26.6u ps=26.6u
 xpre1 vpre fpre p1 0 sg13_hv_nmos w=13.3u l=0.6u ng=1 ad=4.52p as=4.52p pd=26.6u ps=26.6u
@@ -32,7 +32,7 @@ vsum sums 0 0.5
 
 * AVERAGE PRE-CHARGE CURRENT FOR THE NOISE RUN, A PMOS MIRROR FROM A RESISTOR
 xnoisegen ngen ngen vdda vdda sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xrnoisegen ngen nsw 0 rppd w=0.5u l=290u
+xrnoisegen ngen nsw 0 rppd w=0.5u l=360u
 vnoisesw nsw 0 0
 xnoiseout vpre ngen vdda vdda sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
@@ -85,7 +85,7 @@ let frame_change = (sampled_last - sampled_prev)*1e6
 let drift = (sampled_last - sampled_early)*1e6
 let recovery = (before_next - before_last)*1e6
 let across = across_p2 - across_p1
-let charge = across*2.8e-12*1e12
+let charge = across*2.25e-12*1e12
 let first_error = (first_sample - sampled_last)*1e6
 let later_error = worst*1e6
 echo "first_frame_error_uv = $&first_error"
@@ -97,5 +97,6 @@ echo "frame_to_frame_uv = $&frame_change"
 echo "drift_over_8_frames_uv = $&drift"
 echo "recovery_error_uv = $&recovery"
 echo "precharge_across = $&across"
+echo "precharge_charge_pc = $&charge"
 .endc
 .end
