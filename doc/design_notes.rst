@@ -225,6 +225,16 @@ Periphery
   longer than 0.1 ns, even where nothing moves. At 1 ns the gain bench ran in 357 s instead of 474 s at
   typical; every frame's output moved by the same 0.24 mV and the differences between frames by at most
   0.02 mV, so the benches print at 1 ns and leave the step to the truncation control.
+- **Start-up grew to 10.2 us (11.6 at slow_cold).** The start-up kick pulls the core's gate line down, the
+  string runs at several times its current for about 1 us and charges its taps, and the taps then fall back
+  through the 250 kOhm string with 2 to 2.5 us; vtune follows the vfcf copy at about 5 mV a mV and comes
+  last. The string now runs at twice the core current on half the resistance (vcsa, vfcf and vpre taps
+  unchanged), which gives 7.7 / 7.5 / 5.7 us. A faster string costs supply rejection in proportion, so the
+  tap's own move after a step rises (40 to about 70 uV at the string), against a channel that reads 578 uV
+  on vfcf from the pixel's coupling.
+- **The reference HBT stalled the solver at slow_cold again** ("timestep too small" on xq1 at 7 us of the
+  start-up bench and at 0.95 us of the settle bench) once the string changed. 0.5 pF on each HBT node lets
+  every bench run; it mends the solver, not the circuit.
 
 Layout
 ------

@@ -37,20 +37,23 @@ xmpdac4 ib_dac pcore vdda vdda sg13_lv_pmos w=6u l=2u ng=1 ad=2.04p as=2.04p pd=
 * REFERENCE CORE
 xmpa da pref vdda vdda sg13_lv_pmos w=16u l=4u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u ; gm/ID 12, 2.5 uA, long against 1/f
 xmpb db pref vdda vdda sg13_lv_pmos w=16u l=4u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
+* The string runs at twice the core current on half the resistance, so its taps settle within the
+* start-up time after the kick; a faster string costs supply rejection in proportion.
 xmpstring ds pref vdda vdda sg13_lv_pmos w=16u l=4u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xmpstring2 ds pref vdda vdda sg13_lv_pmos w=16u l=4u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
 * Cascodes hold all three drains about 0.3 V under vdda to raise the string current's supply rejection.
 xmpcasa nodea vcp da vdda sg13_lv_pmos w=16u l=1u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
 xmpcasb nodeb vcp db vdda sg13_lv_pmos w=16u l=1u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
-xmpcass vcsatap vcp ds vdda sg13_lv_pmos w=16u l=1u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xmpcass vcsatap vcp ds vdda sg13_lv_pmos w=32u l=1u ng=2 ad=5.44p as=10.88p pd=16.68u ps=49.36u
 xmpcbias vcp vcp vdda vdda sg13_lv_pmos w=0.5u l=6u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u ; narrow diode, its Vsg exceeds the cascode's by the drain headroom
 xmncbias vcp ncore vssa vssa sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * Self-heating is off: at 1 uA it is below 0.1 K, and its thermal node upsets the operating point.
 xq1 nodea nodea vssa vssa npn13G2 Nx=1 selft=0
 xq2 nodeq nodeq vssa vssa npn13G2 Nx=8 selft=0
-* 0.2 pF on each HBT node. Without them the transient solver stalls on xq1 at slow_cold while vdda
+* 0.5 pF on each HBT node. Without them the transient solver stalls on xq1 at slow_cold while vdda
 * ramps in 100 ns (50 fF still stalls on the 10 us ramp).
-xcqa nodea vssa cap_cmim w=11.5u l=11.5u
-xcqb nodeq vssa cap_cmim w=11.5u l=11.5u
+xcqa nodea vssa cap_cmim w=18.3u l=18.3u
+xcqb nodeq vssa cap_cmim w=18.3u l=18.3u
 xr0 nodeb nodeq vssa rppd w=0.5u l=115u
 xr1a nodea r1a1 vssa rppd w=0.5u l=98u
 xr1b r1a1 r1a2 vssa rppd w=0.5u l=98u
@@ -99,9 +102,9 @@ xmnstart2 pref kick2 vssa vssa sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p p
 * under the average pre-charge current, so that the level sampled at the end of the pre-charge is 0.20 V.
 * The top two taps carry 2 pF each to ground against the drain junction of the string cascode, which
 * otherwise lifts them by several mV at a fast vdda step.
-xrs1 vcsatap vfcftap vssa rppd w=0.5u l=91u
-xrs2 vfcftap vpretap vssa rppd w=0.5u l=238u
-xrs3 vpretap vssa vssa rppd w=0.5u l=139u
+xrs1 vcsatap vfcftap vssa rppd w=0.5u l=45.5u
+xrs2 vfcftap vpretap vssa rppd w=0.5u l=119u
+xrs3 vpretap vssa vssa rppd w=0.5u l=69.5u
 xcsatap vcsatap vssa cap_cmim w=36.5u l=36.5u
 xcfcftap vfcftap vssa cap_cmim w=36.5u l=36.5u
 
