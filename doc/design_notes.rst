@@ -221,10 +221,6 @@ Periphery
   step limit on the slow ramps let it run; this mends the solver, not the circuit.
 - **vfcf moved 578 uV within a frame after a 50 mV step in the channel**, where the string alone gives 20 uV.
   The pixel's and the tune loop's inputs couple the step onto the high-impedance vfcf line. Open.
-- **The channel benches' print step capped the time step.** With ``tran 0.1n``, ngspice takes no step
-  longer than 0.1 ns, even where nothing moves. At 1 ns the gain bench ran in 357 s instead of 474 s at
-  typical; every frame's output moved by the same 0.24 mV and the differences between frames by at most
-  0.02 mV, so the benches print at 1 ns and leave the step to the truncation control.
 - **Start-up grew to 10.2 us (11.6 at slow_cold).** The start-up kick pulls the core's gate line down, the
   string runs at several times its current for about 1 us and charges its taps, and the taps then fall back
   through the 250 kOhm string with 2 to 2.5 us; vtune follows the vfcf copy at about 5 mV a mV and comes
@@ -300,6 +296,10 @@ Channel and benches
 - **The supply post script refused its own log.** A measure inside a loop prints its name once a pass, so
   the log held ``stepped`` six times with different values. A name printed twice is now refused only where
   a figure uses it.
+- **The channel benches' print step capped the time step.** With ``tran 0.1n``, ngspice takes no step
+  longer than 0.1 ns, even where nothing moves. At 1 ns the gain bench ran in 357 s instead of 474 s at
+  typical; every frame's output moved by the same 0.24 mV and the differences between frames by at most
+  0.02 mV, so the benches print at 1 ns and leave the step to the truncation control.
 
 Open rows and their attempts
 ----------------------------
