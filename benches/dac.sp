@@ -2,7 +2,9 @@ rimpix injection DAC: DC current at every code and charge through the pixel path
 * The steering switch delivers into a 0 V ammeter held at the CSA's rest level, which stands for the CSA's
 * virtual ground. The CSA itself is left out because every code of the sweep needs gmin stepping, and the
 * CSA in the netlist makes each operating point four times slower. Its input moves by well under 1 mV for
-* the largest strobe, so the steered current and charge are the same.
+* the largest strobe, so the steered current and charge are the same. The pixel's mirror output and
+* steering pair come from the core's schematic child, because the drawn core is simulated whole.
+.include spice/inj_cell.sp
 
 * SUPPLIES
 vdda vdda 0 {vdd}
