@@ -4,8 +4,9 @@ rimpix datasheet
 rimpix reads one pixel of a soft X-ray imager on IHP SG13G2. A charge-sensitive amplifier with a
 compressing MOS feedback capacitance integrates the sensor charge, a flip-capacitor filter subtracts a
 50 ns baseline window from a 50 ns signal window, and the result is held for a 2.5 pF SAR-DAC. An 8-bit
-current DAC injects known charge for the gain test. Every figure below is from the schematic, simulated by
-``signoff`` in the run named in the results table; nothing here is drawn or extracted yet.
+current DAC injects known charge for the gain test. The CSA core (amplifier, compression feedback, reset,
+reference hold and injection steering) is drawn and the channel benches simulate its extracted netlist; the
+rest of the channel is simulated from its schematic. Every figure below names the run that made it.
 
 Operating conditions
 --------------------
@@ -48,7 +49,7 @@ Ports
      - SAR-DAC sampling switch gate, 0 to vddh, high from 130 to 170 ns
    * - clk
      - in
-     - 100 MHz clock for the tune loop and the sequencer
+     - 100 MHz clock for the sequencer; the tune loop divides it by four
    * - rst fsh fpre s0 pha phb inj sar
      - in
      - sequencer phases on vdda levels
@@ -77,7 +78,8 @@ Frame
      - 0 to 20
      - reset
      - reset switch and reference hold on, since 170 ns of the frame before
-     - capacitor shorted (cycle 0), then charged between vfcf and vpre (cycle 1)
+     - capacitor shorted (cycle 0), then pre-charged with p1 on vpre and p2 on the OTA output in unity
+       gain (cycle 1)
    * - 2 to 6
      - 20 to 70
      - baseline
@@ -111,11 +113,11 @@ pre-charge, so that a large frame leaves nothing in the next one.
 Results
 -------
 
-Every figure is from the schematic (no layout is drawn yet), from one ``.ci/run`` of commit 4797c75 in a clean
-clone, which ran ``signoff run signoff/rimpix.toml`` with the corners typical (tt, 1.20 V, 27 C), slow_cold (ss,
-1.08 V, -20 C) and fast_hot (ff, 1.32 V, 85 C). The phase margins are read from that run's loop files by
-``rimpix.post``'s own functions, because the bench's post refuses a run with three of its eight loops
-missing. Open rows and their reasons are in ``signoff/pending``.
+Every figure is from one ``.ci/run`` of commit c64886c in a clean clone, which ran ``signoff run`` on
+``signoff/rimpix.toml`` and ``signoff/rimpix_core.toml`` with the corners typical (tt, 1.20 V, 27 C),
+slow_cold (ss, 1.08 V, -20 C) and fast_hot (ff, 1.32 V, 85 C). The channel benches simulate the drawn CSA
+core from its extracted netlist and every other block from its schematic; the mismatch rows run 10
+fixed-seed samples at typical. Open rows and their reasons are in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -125,89 +127,112 @@ missing. Open rows and their reasons are in ``signoff/pending``.
      - typical
      - slow_cold
      - fast_hot
-     - state
    * - gain (mV/photon)
      - 1.28 to 1.92
-     - 1.36
-     - 1.30
-     - 1.34
-     - met
+     - 1.53
+     - 1.39
+     - 1.70
    * - compression, least slope (uV/photon)
      - >= 10
-     - 158
-     - 144
-     - 143
-     - met
+     - 190
+     - 138
+     - 189
    * - ENC, .noise estimate (e- rms)
      - <= 130
-     - 858
-     - 1012
-     - 917
-     - open
+     - 139
+     - 137
+     - 151
    * - supply step (mV)
      - <= 0.8
-     - 8.3
-     - 10.2
-     - 8.0
-     - open
+     - 10.6
+     - 10.3
+     - 6.8
    * - settle at 40 ns of store (mV)
      - <= 0.5
-     - 0.04
-     - 1.03
-     - 0.33
-     - open at slow_cold
+     - 1.84
+     - 3.35
+     - 0.16
    * - DAC DNL, 20 samples (LSB)
      - <= 0.8
      - 0.19
      - 0.25
      - 0.16
-     - met
    * - DAC charge error, 20 samples (%)
      - <= 4
-     - 3.37
-     - 3.62
-     - 3.23
-     - met
+     - 3.40
+     - 3.12
+     - 3.04
    * - power (uW)
      - <= 600
-     - 593
+     - 561
      -
      -
-     - met
    * - one photon after 1000 (mV)
      - 1.28 to 1.92
-     - 1.38
+     - 1.71
      -
      -
-     - met
    * - 1000-photon swing (mV)
      - <= 700, rising
-     - 383
-     - 409
-     - 303
-     - met
+     - 505
+     - 455
+     - 437
    * - stability, least phase margin (deg)
      - >= 45
-     - 60
-     - 53
-     - 60
-     - open, 3 of 8 loops not probed
+     - 60.1
+     - 61.5
+     - 50.3
    * - start-up (us)
      - <= 10
-     - 6.0
-     - 9.5
-     - 4.5
-     - met
-   * - model, sequencer bench, flow
+     - 7.7
+     - 7.5
+     - 5.7
+   * - gain under mismatch, 10 samples (mV/photon)
+     - 1.28 to 1.92
+     - 1.43 to 1.64
      -
      -
+   * - zero level under mismatch, 10 samples (V)
+     - 0.15 to 0.30
+     - 0.208 to 0.236
      -
      -
-     - not built
+   * - CSA supply share under mismatch, 10 samples (mV)
+     - <= 0.8
+     - 3.09
+     -
+     -
 
-One photon right after a 1000-photon frame reads 1.38 mV at typical, and the empty frames before and after
-it read the same zero to within 0.02 mV. At slow_cold the frames after a 1000-photon frame still read their
-zero about 1.4 mV high. The gain sits 1.5 % (slow_cold) to 6 % (typical) above its lower limit.
+Drawn core
+----------
+
+The CSA core is drawn by ``layout/csa_core.py``, which places the kit's PCells, each made by KLayout on its
+own, and wires them with gdstk (``make layout``). The input pair is split ABBA between dummies with its
+cascodes on one side and the injection pair on the other, the held node's capacitor and its switch sit next
+to it, the folding sources, their resistors and the clamps share one row, and the compression device sits
+beside the feedback MIM.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - Area
+     - 142.2 x 230.9 um (32 832 um2), 69 devices
+   * - DRC (kit deck, one thread)
+     - no errors; density and antenna rules not run
+   * - LVS (Magic, netgen)
+     - match
+   * - Extracted wiring capacitance
+     - 1289 fF in all; det 33 fF, out 26 fF, det to out 3.2 fF
+   * - CSA loop on the extracted core, C_f,min to C_f,max
+     - least phase margin 56.9 deg over the three corners
+
+These figures are from the same run. The planted layout fault
+(``faults/crossed_centroid.patch``, one gate of the input pair's centroid wired to the held node) is caught
+by LVS.
+
+.. image:: csa_core_layout.png
 
 Gain extraction
 ---------------
@@ -219,12 +244,19 @@ keep both readings on the linear part of the transfer. The full tester procedure
 Known limitations
 -----------------
 
-- At slow_cold a 1000-photon frame leaves the zero level of the following frames about 1.4 mV high, and the
-  settle bench reads that shift as 1.03 mV. The cause is not isolated yet.
-- The ENC estimate is far above its limit. The FCF amplifier's voltage noise on the summing node, which
-  carries the 2.8 pF array, dominates.
-- A 50 mV vdda step moves the output by 8 to 10 mV. The CSA's folding nodes move 17 to 18 mV per step.
-- The reference buffers and the tune loop have no loop-gain probe yet, and the string current's supply
-  rejection is 25 to 36 dB where 60 dB is planned.
-- The tune loop's trim has no range left at fast_hot, where R_in rests at its untrimmed value.
-- The operating point of the channel benches at slow_cold converges only by ngspice's transient fallback.
+- The ENC estimate is 137 to 151 e- against 130. The CSA alone gives 79 to 87 e- and the FCF amplifier's
+  sampled pair 83 to 89 e-, because each of its samples carries about 215 uV against the 77 uV allowed; its
+  input pair runs at 0.46 mS, below the planned 0.7 mS, since the store settling at slow_cold took the current.
+- A 50 mV vdda step moves the output by 6.8 to 10.6 mV. vfcf moves 578 uV within the frame, coupled onto its
+  high-impedance line by the pixel's and the tune loop's inputs, and the CSA's bias current follows the step,
+  which alone gives 2.7 to 3.1 mV.
+- At slow_cold a frame after a full frame carries a residue on the FCF summing node into its baseline, and
+  the settle bench reads 3.35 mV.
+- The flip is not within 1 mV by 80 ns; the error is a pedestal at typical and partly depends on the signal at
+  slow_cold.
+- The tune loop locks to 1 % in 160 to 520 ns and to 0.1 % in 600 to 1640 ns from its operating point, so
+  the channel benches' first frames carry part of that lock.
+- vpre carries about 80 uV of noise against the 30 uV planned, mostly the reference's 1/f noise.
+- The operating point of several channel benches converges only by ngspice's transient fallback, which
+  signoff notes.
+- The frame bench takes about 13 minutes at typical, and CI runs over 30 minutes on 8 cores.

@@ -301,6 +301,23 @@ Channel and benches
   typical; every frame's output moved by the same 0.24 mV and the differences between frames by at most
   0.02 mV, so the benches print at 1 ns and leave the step to the truncation control.
 
+Crossed corners
+---------------
+
+The shortest block benches ran once outside CI (``benches/blocks/crossed.toml``) at slow and cold with
+1.32 V, fast and hot with 1.08 V, and with the passives against the transistors (ss with bcs resistors and
+capacitors, ff with wcs), all on the schematic.
+
+- CSA: the loop at C_f,max fell to 37 deg with ss devices and bcs capacitors, and the recovery bench read
+  -0.81 mV there; the larger Miller capacitors mend both (46 deg, 0.10 mV), and the case keeps its two rows.
+  At 1.08 V, fast and hot, the folding cascode has under 0.1 V across it and the CSA output still moves
+  3.0 mV for a 50 mV step (listed, not mended).
+- FCF amplifier: with ss devices and bcs passives its store and pre-charge loops keep 44.7 and 45.5 deg
+  (listed); at 1.08 V, fast and hot, its gain falls to 24 to 32 dB and its loop slows to 5 to 7 ns (listed).
+- References: every crossing keeps vcsa, vfcf and vpre within 6 mV of their typical levels and vdump within
+  2.2 mV of vcsa; at 1.08 V, fast and hot, the string's rejection falls to 42 dB at 1 kHz and vfcf moves
+  307 uV for a step (listed).
+
 Open rows and their attempts
 ----------------------------
 
