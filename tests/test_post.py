@@ -11,6 +11,12 @@ from rimpix.measure import MeasureError
 CASES = Path(__file__).parent / "cases"
 
 
+def printed_figures(capsys):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())}
+
+
+
 def test_gain_run_gives_known_slope(capsys):
     assert post.main(["gain", str(CASES / "gain_run")]) == 0
     assert capsys.readouterr().out.strip() == "mv_per_photon = 1.6"
@@ -140,8 +146,7 @@ def test_stability_needs_every_loop(tmp_path, capsys):
     assert post.main(["stability", str(tmp_path)]) == 1
     (tmp_path / "run.log").write_text("loops = 2\n")
     assert post.main(["stability", str(tmp_path)]) == 0
-    figures = {name: float(value) for name, value in
-               (line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())}
+    figures = printed_figures(capsys)
     assert figures["pm_csa_deg"] == pytest.approx(51.8, abs=1.0)
     assert figures["pm_fcf_deg"] < 25
     assert figures["min_phase_margin_deg"] == figures["pm_fcf_deg"]
@@ -149,8 +154,7 @@ def test_stability_needs_every_loop(tmp_path, capsys):
 
 def test_dac_run_known_answer(capsys):
     assert post.main(["dac", str(CASES / "dac_run")]) == 0
-    figures = {name: float(value) for name, value in
-               (line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())}
+    figures = printed_figures(capsys)
     lsb = (255.3 / 255)
     assert figures["dnl_lsb"] == pytest.approx(1.3 / lsb - 1, rel=1e-3)
     # code 16 carries the offset charge 0.05 fC over 16 x 0.54 fC, and the trim at 128 sees the 0.3 LSB jump
@@ -255,8 +259,7 @@ def test_startup_known_settle_and_worst_case(tmp_path, capsys):
     write_startup(tmp_path, "vddh_first", 2.2e-6, 7e-6)
     (tmp_path / "run.log").write_text("ramp_end_vdda_first = 2.2e-6\nramp_end_vddh_first = 2.2e-6\ncases = 2\n")
     assert post.main(["startup", str(tmp_path)]) == 0
-    figures = {name: float(value) for name, value in
-               (line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())}
+    figures = printed_figures(capsys)
     assert figures["vdda_first_us"] == pytest.approx(3.0, abs=0.05)
     assert figures["vddh_first_us"] == pytest.approx(7.0, abs=0.05)
     assert figures["signal_vfcf_us"] == pytest.approx(7.0, abs=0.05)
@@ -269,8 +272,7 @@ def test_startup_worst_case_in_either_order(tmp_path, capsys):
     write_startup(tmp_path, "vddh_first", 2.2e-6, 3e-6)
     (tmp_path / "run.log").write_text("ramp_end_vdda_first = 2.2e-6\nramp_end_vddh_first = 2.2e-6\ncases = 2\n")
     assert post.main(["startup", str(tmp_path)]) == 0
-    figures = {name: float(value) for name, value in
-               (line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())}
+    figures = printed_figures(capsys)
     assert figures["settle_us"] == pytest.approx(7.0, abs=0.05)
     assert figures["signal_vfcf_us"] == pytest.approx(7.0, abs=0.05)
 
