@@ -16,7 +16,6 @@ def printed_figures(capsys):
             (line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())}
 
 
-
 def test_gain_run_gives_known_slope(capsys):
     assert post.main(["gain", str(CASES / "gain_run")]) == 0
     assert capsys.readouterr().out.strip() == "mv_per_photon = 1.6"
