@@ -15,8 +15,8 @@ xc_vddh vddh 0 cap_cmim w=20u l=20u
 * PERIPHERY
 xbias vcsa vfcf vpre vdump ib_csa ib_fcf ib_tune ib_dac vdda 0 bias
 vm_tune ib_tune tune_in 0
-xtune clk vcsa vfcf tune_in vtune vdda vddh 0 tune
-xclk clk 0 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; clock held low
+xtune tclk vcsa vfcf tune_in vtune vdda vddh 0 tune
+xclk tclk 0 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; clock held low
 
 * LOADS AS THE BLOCKS MIRROR THEM
 vm_csa ib_csa load_csa 0

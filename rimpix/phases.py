@@ -10,7 +10,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-PHASES = ["rst", "fsh", "fpre", "s0", "pha", "phb", "inj", "sar"]
+PHASES = ["rst", "fsh", "fpre", "s0", "pha", "phb", "inj", "sar", "tclk"]
 BRIDGE_DELAY_NS = 0.02
 EDGE_NS = 0.2
 

@@ -12,7 +12,8 @@ module sequencer (
     output logic pha,      // H-bridge orientation A
     output logic phb,      // H-bridge orientation B
     output logic inj,      // injection strobe
-    output logic sar       // SAR-DAC tracks
+    output logic sar,      // SAR-DAC tracks
+    output logic tclk      // tune loop's switched-capacitor clock, a quarter of clk
 );
 
   localparam int unsigned FRAME = 20;
@@ -38,13 +39,15 @@ module sequencer (
 
   // PHASE DECODE
   // Outputs are registered on the cycle they belong to, so every phase edge sits on a clock edge.
+  // The tune clock is high in cycles 1, 2, 5, 6 and so on, five periods a frame. It switches on the odd cycles,
+  // which include 1, 7, 13 and 17, where the frame's own phases switch too.
   // The CSA reset starts as the SAR-DAC sample ends, 30 ns before the frame's own reset phase. Charge that
   // arrives after the sample is cleared in any case, and the amplifier needs the 50 ns to come back from a
   // 1000-photon frame before the baseline opens.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       rst_frame <= 1'b1;
-      {fsh, fpre, s0, pha, phb, inj, sar} <= '0;
+      {fsh, fpre, s0, pha, phb, inj, sar, tclk} <= '0;
     end else begin
       rst_frame <= cycle_next >= 17 || cycle_next <= 1;
       fsh  <= cycle_next == 0;
@@ -54,6 +57,7 @@ module sequencer (
       phb  <= cycle_next >= 7;
       inj  <= (cycle_next == 6 || cycle_next == 7) && test_frame;
       sar  <= cycle_next >= 13 && cycle_next <= 16;
+      tclk <= cycle_next[1] ^ cycle_next[0];
     end
   end
 

@@ -1,9 +1,9 @@
-.subckt channel det out sample clk rst fsh fpre s0 pha phb inj sar
+.subckt channel det out sample tclk rst fsh fpre s0 pha phb inj sar
 + code7 code6 code5 code4 code3 code2 code1 code0 gain3 gain2 gain1 gain0 vdda vddh vssa
 
 * PERIPHERY
 xbias vcsa vfcf vpre vdump ib_csa ib_fcf ib_tune ib_dac vdda vssa bias
-xtune clk vcsa vfcf ib_tune vtune vdda vddh vssa tune
+xtune tclk vcsa vfcf ib_tune vtune vdda vddh vssa tune
 xdac code7 code6 code5 code4 code3 code2 code1 code0 vinj ib_dac vdda vssa inj_dac
 
 * PIXEL

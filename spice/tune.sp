@@ -1,4 +1,4 @@
-.subckt tune clk vcsa vfcf ib vtune vdda vddh vssa
+.subckt tune tclk vcsa vfcf ib vtune vdda vddh vssa
 
 * BIAS
 xmbias ib ib vssa vssa sg13_lv_nmos w=10u l=2u ng=5 ad=3.4p as=3.4p pd=20.68u ps=20.68u ; gm/ID 12 at L 2u, 10 uA
@@ -54,13 +54,11 @@ xrline3 line2 line3 vssa rppd w=0.5u l=200u
 xrline4 line3 vtune vssa rppd w=0.5u l=200u
 xcline2 vtune vssa cap_cmim w=16u l=16u ; second pole near 2 MHz, a twenty-fifth of the ripple
 
-* CLOCK DIVIDER ON VDDA
-* The switched capacitor runs at a quarter of the clock, because its charge packets set the time
-* step of every channel transient. The second stage is clocked by both outputs of the first.
-xckb clk ckb vdda vssa tune_inv
-xck ckb ck vdda vssa tune_inv
-xdiv1 ck ckb half halfb vdda vssa tune_toggle
-xdiv2 half halfb slow slowb vdda vssa tune_toggle
+* CLOCK BUFFER ON VDDA
+* The sequencer gives the clock divided by four, because the switched capacitor's charge packets set the time
+* step of every channel transient.
+xckb tclk slowb vdda vssa tune_inv
+xck slowb slow vdda vssa tune_inv
 
 * NON-OVERLAP ON VDDA
 xn1 slowb d2 p1 vdda vssa tune_nor
@@ -113,24 +111,6 @@ xls2 p2 d2b p2h vddh vssa tune_shift
 xn y a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xp y a vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 .ends tune_inv
-
-.subckt tune_cinv a y en enb vdd vss
-xp1 m1 a vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; stacked pairs of the inverter devices
-xp2 y enb m1 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xn2 y en m2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xn1 m2 a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-.ends tune_cinv
-
-* Static master-slave flip-flop whose inverted output is its input, so q toggles on each rising
-* edge of ck. Every node is driven in both clock states.
-.subckt tune_toggle ck ckb q qb vdd vss
-xmaster qb mb ckb ck vdd vss tune_cinv
-xmasterinv mb m vdd vss tune_inv
-xmasterkeep m mb ck ckb vdd vss tune_cinv
-xslave m qb ck ckb vdd vss tune_cinv
-xslaveinv qb q vdd vss tune_inv
-xslavekeep q qb ckb ck vdd vss tune_cinv
-.ends tune_toggle
 
 .subckt tune_nor a b y vdd vss
 xn1 y a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u

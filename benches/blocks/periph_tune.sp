@@ -16,11 +16,11 @@ xlcsa ib_csa ib_csa 0 0 sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u p
 xlfcf ib_fcf ib_fcf 0 0 sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xldac ib_dac ib_dac 0 0 sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
-* 100 MHZ CLOCK, 1 NS EDGES
-vclk clks 0 pulse(0 {vdd} 2n 1n 1n 4n 10n)
-xrclk clks clk 0 rppd w=0.5u l=2u
+* SEQUENCER'S TUNE CLOCK, 25 MHZ THROUGH ITS OUTPUT STAGE
+vclk clks 0 pulse(0 {vdd} 20.12n 0.2n 0.2n 19.8n 40n)
+xrclk clks tclk 0 rppd w=1u l=1.8u
 
-xdut clk vcsa vfcf ib_tune vtune vddt vddh 0 tune
+xdut tclk vcsa vfcf ib_tune vtune vddt vddh 0 tune
 
 * PIXEL R_IN ON THE TUNED LINE, 0.12 V ACROSS
 vpa pas 0 0.62

@@ -19,7 +19,7 @@
 .param gain_bit2='floor(gain_code/4) - 2*floor(gain_code/8)'
 .param gain_bit3='floor(gain_code/8) - 2*floor(gain_code/16)'
 
-xdut det out sample clk rst fsh fpre s0 pha phb inj sar
+xdut det out sample tclk rst fsh fpre s0 pha phb inj sar
 + code7 code6 code5 code4 code3 code2 code1 code0 gain3 gain2 gain1 gain0 vdda vddh 0 channel
 
 * SUPPLIES
@@ -39,10 +39,6 @@ xsar out sample 0 sar_load
 * ngspice falls back to a transient operating point; at slow_cold it still does.
 .nodeset v(det)=0.62 v(xdut.csa_out)=0.62
 
-* CLOCK
-vclk clk_source 0 pulse(0 {vdd} 0 0.2n 0.2n 4.8n 10n)
-xr_clk clk_source clk 0 rppd w=1u l=2u
-
 * SEQUENCER OUTPUT STAGES
 * The deck drives NAME_q from the co-simulated sequencer (benches/lib/sequencer.sp) or from the phase
 * sources that build/rtl/phases.sp holds. Each output stage is about 500 Ohm.
@@ -54,6 +50,7 @@ xr_pha pha_q pha 0 rppd w=1u l=1.8u
 xr_phb phb_q phb 0 rppd w=1u l=1.8u
 xr_inj inj_q inj 0 rppd w=1u l=1.8u
 xr_sar sar_q sar 0 rppd w=1u l=1.8u
+xr_tclk tclk_q tclk 0 rppd w=1u l=1.8u
 
 * STATIC CODES
 vcode7 code7 0 {vdd*code_bit7}

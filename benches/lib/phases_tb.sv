@@ -8,7 +8,7 @@ module phases_tb;
   logic clk = 1'b0;
   logic rst_n = 1'b0;
   logic test;
-  logic rst, fsh, fpre, s0, pha, phb, inj, sar;
+  logic rst, fsh, fpre, s0, pha, phb, inj, sar, tclk;
 
   sequencer dut (.*);
 
@@ -24,8 +24,8 @@ module phases_tb;
 
   // EDGES
   initial begin
-    $display("start rst=%0d fsh=%0d fpre=%0d s0=%0d pha=%0d phb=%0d inj=%0d sar=%0d", rst, fsh, fpre, s0, pha, phb,
-             inj, sar);
+    $display("start rst=%0d fsh=%0d fpre=%0d s0=%0d pha=%0d phb=%0d inj=%0d sar=%0d tclk=%0d", rst, fsh, fpre, s0,
+             pha, phb, inj, sar, tclk);
     #(FRAMES * 200 + 10) $finish;
   end
 
@@ -37,5 +37,6 @@ module phases_tb;
   always @(phb) $display("edge %0.3f phb %0d", $realtime, phb);
   always @(inj) $display("edge %0.3f inj %0d", $realtime, inj);
   always @(sar) $display("edge %0.3f sar %0d", $realtime, sar);
+  always @(tclk) $display("edge %0.3f tclk %0d", $realtime, tclk);
 
 endmodule

@@ -3,7 +3,7 @@
 
 module sequencer_cosim (
     input  logic [2:0] pins,   // clk, rst_n, test
-    output logic [7:0] phase   // rst_b fsh fpre s0 pha phb inj sar, from bit 7 down
+    output logic [8:0] phase   // rst_b fsh fpre s0 pha phb inj sar tclk, from bit 8 down
 );
 
   logic rst;
@@ -13,17 +13,18 @@ module sequencer_cosim (
       .rst_n(pins[1]),
       .test (pins[0]),
       .rst  (rst),
-      .fsh  (phase[6]),
-      .fpre (phase[5]),
-      .s0   (phase[4]),
-      .pha  (phase[3]),
-      .phb  (phase[2]),
-      .inj  (phase[1]),
-      .sar  (phase[0])
+      .fsh  (phase[7]),
+      .fpre (phase[6]),
+      .s0   (phase[5]),
+      .pha  (phase[4]),
+      .phb  (phase[3]),
+      .inj  (phase[2]),
+      .sar  (phase[1]),
+      .tclk (phase[0])
   );
 
   // d_cosim presents every output as 0 at the operating point. rst leaves inverted and is turned back by an
   // XSPICE inverter in the deck, so the operating point sees the sequencer's reset state (rst high).
-  assign phase[7] = ~rst;
+  assign phase[8] = ~rst;
 
 endmodule
