@@ -1,3 +1,4 @@
+import importlib.util
 import math
 from pathlib import Path
 
@@ -115,3 +116,13 @@ def test_device_parts_are_not_counted_twice():
     _, spectra = enc.read_raw(CASES / "noise_run" / "noise_front.raw")
     devices = enc.device_spectra(spectra)
     assert sorted(devices) == ["n.xcore.xamp.xm1.nsg13_lv_nmos", "n.xrin.xr1.nr1"]
+
+
+def test_noise_case_matches_its_generator(tmp_path, monkeypatch):
+    spec = importlib.util.spec_from_file_location("make_noise_run", CASES / "make_noise_run.py")
+    generator = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(generator)
+    monkeypatch.setattr(generator, "FOLDER", tmp_path)
+    generator.main()
+    for path in sorted((CASES / "noise_run").glob("*.raw")):
+        assert (tmp_path / path.name).read_text() == path.read_text(), path.name
