@@ -1,9 +1,9 @@
 rimpix injection DAC: DC current at every code and charge through the pixel path
 * The steering switch delivers into a 0 V ammeter held at the CSA's rest level, which stands for the CSA's
-* virtual ground. The CSA itself is left out because every code of the sweep needs gmin stepping, and the
-* CSA in the netlist makes each operating point four times slower. Its input moves by well under 1 mV for
-* the largest strobe, so the steered current and charge are the same. The pixel's mirror output and
-* steering pair come from the core's schematic child, because the drawn core is simulated whole.
+* virtual ground. The CSA itself is left out because it makes each operating point four times slower. Its
+* input moves by well under 1 mV for the largest strobe, so the steered current and charge are the same.
+* The pixel's mirror output and steering pair come from the core's schematic child, because the drawn core
+* is simulated whole.
 .include spice/inj_cell.sp
 
 * SUPPLIES
@@ -36,40 +36,47 @@ vinjb_source injb_source 0 pwl(0 0 1 0)
 xr_injb injb_source injb_h 0 rppd w=1u l=1.8u
 
 * CODE
-* A DC sweep of one bench source runs through every code; each bit is a level of 0 or vdd decoded from it.
+* The transients set the code through vcode. The DC sweep runs vsweep over the positions 0 to 255 of a
+* Gray sequence, so that one bit switches from each code to the next, with three points between codes. The
+* bit switches at the first of them. Each bit adds its binary bit of vcode to its Gray bit of the sweep
+* position, one of which is always zero. Newton from the previous code fails at most codes when a switching
+* bit drags vinj, a high-impedance node, so vinj is held there by a conductance of 1 mS to vdda - 0.35 V,
+* which falls by a decade at each of the next two points. It is exactly zero at whole positions, where the
+* codes are read.
+.func bit(code, weight) {floor((code + 0.5) / weight) - 2 * floor((code + 0.5) / (2 * weight))}
+.func graybit(position, weight) {bit(floor(position + 0.875) + weight, 2 * weight)}
 vsweep sweep 0 0
-bcode7 code7 0 v = {vdd} * (floor((v(sweep) + 0.5) / 128) - 2 * floor((v(sweep) + 0.5) / 256))
-bcode6 code6 0 v = {vdd} * (floor((v(sweep) + 0.5) / 64) - 2 * floor((v(sweep) + 0.5) / 128))
-bcode5 code5 0 v = {vdd} * (floor((v(sweep) + 0.5) / 32) - 2 * floor((v(sweep) + 0.5) / 64))
-bcode4 code4 0 v = {vdd} * (floor((v(sweep) + 0.5) / 16) - 2 * floor((v(sweep) + 0.5) / 32))
-bcode3 code3 0 v = {vdd} * (floor((v(sweep) + 0.5) / 8) - 2 * floor((v(sweep) + 0.5) / 16))
-bcode2 code2 0 v = {vdd} * (floor((v(sweep) + 0.5) / 4) - 2 * floor((v(sweep) + 0.5) / 8))
-bcode1 code1 0 v = {vdd} * (floor((v(sweep) + 0.5) / 2) - 2 * floor((v(sweep) + 0.5) / 4))
-bcode0 code0 0 v = {vdd} * (floor((v(sweep) + 0.5) / 1) - 2 * floor((v(sweep) + 0.5) / 2))
+vcode direct 0 0
+bcode7 code7 0 v = {vdd} * (bit(v(direct), 128) + graybit(v(sweep), 128))
+bcode6 code6 0 v = {vdd} * (bit(v(direct), 64) + graybit(v(sweep), 64))
+bcode5 code5 0 v = {vdd} * (bit(v(direct), 32) + graybit(v(sweep), 32))
+bcode4 code4 0 v = {vdd} * (bit(v(direct), 16) + graybit(v(sweep), 16))
+bcode3 code3 0 v = {vdd} * (bit(v(direct), 8) + graybit(v(sweep), 8))
+bcode2 code2 0 v = {vdd} * (bit(v(direct), 4) + graybit(v(sweep), 4))
+bcode1 code1 0 v = {vdd} * (bit(v(direct), 2) + graybit(v(sweep), 2))
+bcode0 code0 0 v = {vdd} * (bit(v(direct), 1) + graybit(v(sweep), 1))
+bhold vinj vdda i = pwl(v(sweep) - floor(v(sweep)), 0, 0, 0.25, 1m, 0.5, 100u, 0.75, 10u, 1, 0) * (v(vinj) - v(vdda) + 0.35)
 
 .control
 set wr_singlescale
 set wr_vecnames
 op
-let high = v(vdda)
-set high = "$&high"
 let gate = v(vddh)
 set gate = "$&gate"
 
-* DC SWEEP OF EVERY CODE
-dc vsweep 0 255 1
-wrdata dac_sweep.dat i(vmeter)
-
-* CHARGE TRANSIENTS: strobe from 40 to 60 ns
-alter @vinj_source[pwl] = [ 0 0 40n 0 40.2n $gate 60n $gate 60.2n 0 ]
-alter @vinjb_source[pwl] = [ 0 $gate 41n $gate 41.2n 0 59n 0 59.2n $gate ]
+* CHARGE TRANSIENTS: strobe from 5 to 25 ns
+* The current settles within 2 ns of each edge, so the run ends 5 ns after the strobe. The step stays at
+* 0.1 ns, because at reltol = 1e-4 the charge at the low codes moves by a few tenths of a percent with the
+* step, and the charge error would move with it.
+alter @vinj_source[pwl] = [ 0 0 5n 0 5.2n $gate 25n $gate 25.2n 0 ]
+alter @vinjb_source[pwl] = [ 0 $gate 6n $gate 6.2n 0 24n 0 24.2n $gate ]
 
 * CURVE
 set index = 0
 foreach code 15 32 64 100 127 180 230 255
-  alter vsweep dc = $code
-  tran 0.1n 90n
-  meas tran charge integ i(vmeter) from=30n to=90n
+  alter vcode dc = $code
+  tran 0.1n 30n
+  meas tran charge integ i(vmeter) from=0 to=30n
   echo curve_code$index = $code
   echo curve_charge$index = $&charge
   let next = $index + 1
@@ -77,12 +84,23 @@ foreach code 15 32 64 100 127 180 230 255
 end
 
 * DIRECT CHECKS
-set index = 0
 foreach code 16 128
-  alter vsweep dc = $code
-  tran 0.1n 90n
-  meas tran charge integ i(vmeter) from=30n to=90n
+  alter vcode dc = $code
+  tran 0.1n 30n
+  meas tran charge integ i(vmeter) from=0 to=30n
   echo direct_charge_$code = $&charge
 end
+
+* DC SWEEP OF EVERY CODE
+* The sweep runs last, with the pair steered into the ammeter again, because its options hold for the rest
+* of the run. The tighter tolerance keeps a code's current independent of the path the sweep takes to it,
+* and noopiter sends a code whose Newton fails straight to gmin stepping.
+alter vcode dc = 0
+alter @vinj_source[pwl] = [ 0 $gate 1 $gate ]
+alter @vinjb_source[pwl] = [ 0 0 1 0 ]
+option reltol=1e-6 noopiter
+dc vsweep 0 255 0.25
+let code = (128 * v(code7) + 64 * v(code6) + 32 * v(code5) + 16 * v(code4) + 8 * v(code3) + 4 * v(code2) + 2 * v(code1) + v(code0)) / v(vdda)
+wrdata dac_sweep.dat code i(vmeter)
 .endc
 .end

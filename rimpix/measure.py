@@ -210,6 +210,23 @@ def phase_margin(freq, loop_gain):
 
 # INJECTION DAC
 
+def codes_in_order(positions, codes, currents, count=256):
+    """Currents at codes 0 to count-1 from a sweep that visits the codes in any order. Only rows at whole
+    sweep positions are read, because the rows between them are steps from one code to the next."""
+    positions, codes = _pair(positions, codes, "sweep positions", "codes", 2)
+    positions, currents = _pair(positions, currents, "sweep positions", "currents", 2)
+    read = np.abs(positions - np.rint(positions)) < 1e-6
+    if np.count_nonzero(read) != count:
+        raise MeasureError(f"the sweep reads {np.count_nonzero(read)} codes, {count} expected")
+    whole = np.rint(codes[read])
+    if np.max(np.abs(codes[read] - whole)) > 1e-6:
+        raise MeasureError("a code read at a whole position is not a whole number")
+    order = np.argsort(whole, kind="stable")
+    if not np.array_equal(whole[order], np.arange(count)):
+        raise MeasureError(f"the sweep must read each code 0 to {count - 1} once")
+    return currents[read][order]
+
+
 def dnl(currents):
     """Largest |DNL| in LSB over every code, from the output at codes 0 to N-1."""
     currents = _vector(currents, "DAC currents", 3)

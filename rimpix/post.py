@@ -192,11 +192,10 @@ def stability(values, folder):
 
 
 def dac(values, folder):
-    _, sweep = read_columns(Path(folder) / "dac_sweep.dat", 2)
-    codes = np.rint(sweep[:, 0]).astype(int)
-    if list(codes) != list(range(256)) or np.max(np.abs(sweep[:, 0] - codes)) > 1e-6:
-        raise MeasureError("the DC sweep must hold codes 0 to 255 in order")
-    currents = sweep[:, 1]
+    # sweep position, code and current, the codes in the sweep's own order
+    _, sweep = read_columns(Path(folder) / "dac_sweep.dat", 3)
+    currents = measure.codes_in_order(sweep[:, 0], sweep[:, 1], sweep[:, 2])
+    codes = np.arange(currents.size)
     # the curve maps the DC current of a code to the charge that its strobe delivers
     curve_codes = series(values, "curve_code").astype(int)
     if np.any(curve_codes < 0) or np.any(curve_codes > 255):

@@ -195,6 +195,28 @@ def test_tian_refuses_mismatched_vectors():
 
 # INJECTION DAC
 
+def test_codes_in_order_skips_steps_and_sorts():
+    # Gray order 0 1 3 2 with a step between whole positions whose current must not be read
+    positions = [0, 0.5, 1, 1.5, 2, 2.5, 3]
+    codes = [0, 1, 1, 3, 3, 2, 2]
+    currents = [10.0, 99.0, 11.0, 99.0, 13.0, 99.0, 12.0]
+    expected = [10.0, 11.0, 12.0, 13.0]
+    assert list(measure.codes_in_order(positions, codes, currents, 4)) == expected
+    assert list(measure.codes_in_order(positions[::-1], codes[::-1], currents[::-1], 4)) == expected
+
+
+def test_codes_in_order_refuses_missing_repeated_or_fractional_codes():
+    positions = [0, 1, 2, 3]
+    with pytest.raises(MeasureError):
+        measure.codes_in_order(positions, [0, 1, 3, 3], [1.0, 2.0, 3.0, 4.0], 4)
+    with pytest.raises(MeasureError):
+        measure.codes_in_order(positions, [0, 1, 3, 2.5], [1.0, 2.0, 3.0, 4.0], 4)
+    with pytest.raises(MeasureError):
+        measure.codes_in_order(positions[:3], [0, 1, 3], [1.0, 2.0, 3.0], 4)
+    with pytest.raises(MeasureError):
+        measure.codes_in_order(positions, [0, 1, 3, 2], [1.0, 2.0, 3.0], 4)
+
+
 def test_dnl_of_known_steps():
     currents = np.arange(256) * 1.0
     currents[128:] += 0.5

@@ -163,10 +163,54 @@ def test_dac_run_known_answer(capsys):
     assert figures["curve_vs_direct_16_pct"] == pytest.approx(100 * (1 / 1.01 - 1), rel=1e-3)
 
 
-def test_dac_needs_every_code(tmp_path):
-    shutil.copy(CASES / "dac_run" / "run.log", tmp_path / "run.log")
+def dac_run_with_sweep(folder, edit):
+    shutil.copy(CASES / "dac_run" / "run.log", folder / "run.log")
     lines = (CASES / "dac_run" / "dac_sweep.dat").read_text().splitlines()
-    (tmp_path / "dac_sweep.dat").write_text("\n".join(lines[:201] + lines[202:]) + "\n")
+    (folder / "dac_sweep.dat").write_text("\n".join(edit(lines)) + "\n")
+    return post.main(["dac", str(folder)])
+
+
+def sweep_row(lines, position):
+    return next(index for index, line in enumerate(lines) if index and float(line.split()[0]) == position)
+
+
+def test_dac_reads_whole_positions_only(tmp_path, capsys):
+    # the rows between whole positions are steps between codes; dropping one changes nothing
+    assert post.main(["dac", str(CASES / "dac_run")]) == 0
+    expected = capsys.readouterr().out
+    drop = sweep_row((CASES / "dac_run" / "dac_sweep.dat").read_text().splitlines(), 50.25)
+    assert dac_run_with_sweep(tmp_path, lambda lines: lines[:drop] + lines[drop + 1:]) == 0
+    assert capsys.readouterr().out == expected
+
+
+def test_dac_needs_every_code(tmp_path):
+    drop = sweep_row((CASES / "dac_run" / "dac_sweep.dat").read_text().splitlines(), 50.0)
+    assert dac_run_with_sweep(tmp_path, lambda lines: lines[:drop] + lines[drop + 1:]) == 1
+
+
+def test_dac_refuses_a_code_read_twice(tmp_path):
+    def repeat(lines):
+        row = sweep_row(lines, 51.0)
+        fields = lines[row].split()
+        fields[1] = lines[sweep_row(lines, 50.0)].split()[1]
+        return lines[:row] + [" ".join(fields)] + lines[row + 1:]
+    assert dac_run_with_sweep(tmp_path, repeat) == 1
+
+
+def test_dac_refuses_garbled_sweep(tmp_path):
+    def half_code(lines):
+        row = sweep_row(lines, 50.0)
+        fields = lines[row].split()
+        fields[1] = str(float(fields[1]) + 0.5)
+        return lines[:row] + [" ".join(fields)] + lines[row + 1:]
+    assert dac_run_with_sweep(tmp_path, half_code) == 1
+    assert dac_run_with_sweep(tmp_path, lambda lines: lines[:300] + ["5.0e+01 garbage 1.0e-06"] + lines[301:]) == 1
+    # two columns, without the code column
+    assert dac_run_with_sweep(tmp_path, lambda lines: [" ".join(line.split()[::2]) for line in lines]) == 1
+
+
+def test_dac_needs_its_sweep(tmp_path):
+    shutil.copy(CASES / "dac_run" / "run.log", tmp_path / "run.log")
     assert post.main(["dac", str(tmp_path)]) == 1
 
 
