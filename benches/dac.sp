@@ -65,9 +65,11 @@ let gate = v(vddh)
 set gate = "$&gate"
 
 * CHARGE TRANSIENTS: strobe from 5 to 25 ns
-* The current settles within 2 ns of each edge, so the run ends 5 ns after the strobe. The step stays at
-* 0.1 ns, because at reltol = 1e-4 the charge at the low codes moves by a few tenths of a percent with the
-* step, and the charge error would move with it.
+* The current settles within 2 ns of each edge, so the run ends 5 ns after the strobe. At reltol = 1e-4 the
+* charge at the low codes moved by a few tenths of a percent with the time step, and the charge error by up
+* to half a point, so the whole run holds reltol = 1e-6, at which steps of 0.1 and 0.01 ns agree within
+* 0.03 %.
+option reltol=1e-6
 alter @vinj_source[pwl] = [ 0 0 5n 0 5.2n $gate 25n $gate 25.2n 0 ]
 alter @vinjb_source[pwl] = [ 0 $gate 6n $gate 6.2n 0 24n 0 24.2n $gate ]
 
@@ -92,13 +94,13 @@ foreach code 16 128
 end
 
 * DC SWEEP OF EVERY CODE
-* The sweep runs last, with the pair steered into the ammeter again, because its options hold for the rest
-* of the run. The tighter tolerance keeps a code's current independent of the path the sweep takes to it,
-* and noopiter sends a code whose Newton fails straight to gmin stepping.
+* The sweep runs last, with the pair steered into the ammeter again, because its option holds for the rest
+* of the run. The tight tolerance also keeps a code's current independent of the path the sweep takes to
+* it, and noopiter sends a code whose Newton fails straight to gmin stepping.
 alter vcode dc = 0
 alter @vinj_source[pwl] = [ 0 $gate 1 $gate ]
 alter @vinjb_source[pwl] = [ 0 0 1 0 ]
-option reltol=1e-6 noopiter
+option noopiter
 dc vsweep 0 255 0.25
 let code = (128 * v(code7) + 64 * v(code6) + 32 * v(code5) + 16 * v(code4) + 8 * v(code3) + 4 * v(code2) + 2 * v(code1) + v(code0)) / v(vdda)
 wrdata dac_sweep.dat code i(vmeter)

@@ -17,7 +17,7 @@ vstep vdda_step 0 0
 
 .option method=gear reltol=1e-4
 .control
-save out xsar.top xdut.csa_out xdut.xfcf.sum
+save out xsar.top xdut.csa_out
 tran 1n 1210n
 meas tran s0 find v(xsar.top) at=205n
 meas tran s1 find v(xsar.top) at=405n

@@ -47,9 +47,9 @@ Ports
    * - sample
      - out
      - SAR-DAC sampling switch gate, 0 to vddh, high from 130 to 170 ns
-   * - clk
+   * - tclk
      - in
-     - 100 MHz clock for the sequencer; the tune loop divides it by four
+     - tune loop clock from the sequencer, 25 MHz (the 100 MHz clock divided by four), vdda levels
    * - rst fsh fpre s0 pha phb inj sar
      - in
      - sequencer phases on vdda levels

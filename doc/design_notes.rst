@@ -206,7 +206,10 @@ Periphery
   replica node and a larger zero resistor in tune.
 - **The tune loop was half of a channel frame.** On the divided clock the gain bench took 62 s a frame at
   typical (78 s before, 31 s with the clock held), because the first divider stage and the clock buffers
-  still switch at 100 MHz.
+  still switch at 100 MHz. The divider moved into the sequencer, which gives the tune clock (tclk) at
+  25 MHz, five periods a frame, on the cycles where the frame's phases switch too. A two-frame gain run at
+  typical went from 102 s to 61 s of CPU with that clock (53 s with no 100 MHz source left in the deck), and
+  the channel netlist lost 44 transistors.
 - **vpre drifted after the operating point.** The first Miller-compensated vpre buffer took 6 us to take up
   the pre-charge's 4.2 uA, so every channel bench's zero level ran 7 to 14 mV a frame in its first frames, and
   any slow integrating loop holds the running level about 8.5 mV off the operating point. A flipped follower

@@ -87,7 +87,7 @@ half of it.
 | `spice/fcf.sp` | R_in, capacitor array in an H-bridge, two-step reset, OTA |
 | `spice/drivers.sp` | non-overlap logic on vdda and level shifters to vddh |
 | `spice/bias.sp` | constant-gm currents with start-up, bandgap-derived references, the vpre buffer on its 50 pF reservoir, the vdump buffer |
-| `spice/tune.sp` | replica of R_in servoed to a switched-capacitor resistor on the clock divided by four |
+| `spice/tune.sp` | replica of R_in servoed to a switched-capacitor resistor on the sequencer's 25 MHz tune clock |
 | `spice/inj_dac.sp` | 8-bit binary current-steering DAC, 108 nA per code, 4:1 into the pixel |
 | `spice/channel.sp` | the pixel and its periphery |
 | `rtl/sequencer.sv` | the frame sequencer |
