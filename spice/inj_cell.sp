@@ -2,7 +2,7 @@
 
 * MIRROR OUTPUT
 * One quarter of the periphery diode, which is four of this device.
-xmout drain vinj vdda vdda sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmout drain vinj vdda vdda sg13_lv_pmos w=8u l=4u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; 32 um2, because its mismatch bends the low codes against the trim code
 
 * STEERING
 * Driven make-before-break, so the mirror drain never floats.

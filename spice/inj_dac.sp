@@ -10,10 +10,10 @@ xcvcas vcas vssa cap_cmim w=20u l=20u
 xcref ib vssa cap_cmim w=20u l=20u
 
 * OUTPUT DIODE
-xmdiode0 vinj vinj vdda vdda sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; same device as the pixel mirror, 4:1
-xmdiode1 vinj vinj vdda vdda sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmdiode2 vinj vinj vdda vdda sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmdiode3 vinj vinj vdda vdda sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmdiode0 vinj vinj vdda vdda sg13_lv_pmos w=8u l=4u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u ; same device as the pixel mirror, 4:1
+xmdiode1 vinj vinj vdda vdda sg13_lv_pmos w=8u l=4u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmdiode2 vinj vinj vdda vdda sg13_lv_pmos w=8u l=4u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmdiode3 vinj vinj vdda vdda sg13_lv_pmos w=8u l=4u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
 * BIT 7
 xminv7p codeb7 code7 vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
