@@ -181,6 +181,19 @@ Periphery
   effect did not cancel. The reference is made of fingers of the unit width.
 - **DAC DNL up to 1.24 LSB under mismatch at slow_cold.** The units (8 um2 at gm/ID 17) were too small for
   matching. They are now 40 um2 at gm/ID near 10.
+- **Charge error met only through the bench's tolerance.** At reltol 1e-4 the strobe's charge at the low
+  codes moved by tenths of a percent with the time step, and the charge error by up to a point: slow_cold
+  read 0.60 % for a sample that is 1.54 % at reltol 1e-6, where steps of 0.1 and 0.02 ns agree within 0.02 %.
+  With the tolerance tightened, one sample of twenty read 4.31 % at slow_cold, all of it in the DC currents
+  (code 16 carried 4.2 % more than an eighth of code 128). The pixel mirror's mismatch did it: its gm/ID
+  differs between the two codes, so its threshold offset bends the low codes against the trim code. The
+  mirror and the four periphery diodes went from 4/2 um to 8/4 um (same W/L, so the same headroom), and the
+  worst sample at slow_cold fell to 2.32 %. The drawn core kept its area.
+- **DAC bench spent 28 s in gmin stepping.** A switching bit drags vinj, the mirror's high-impedance diode
+  node, and Newton from the previous code failed at 208 of 256 codes. The sweep now visits the codes in Gray
+  order, four points a code, and a conductance to vdda - 0.35 V holds vinj at the first point after each bit
+  switches and falls by a decade a point, to exactly zero at the whole positions where codes are read. A run
+  went from about 98,000 to 20,000 Newton iterations.
 - **Tune error of 6 mV at the replica node, so R_in 10 % high.** The first stage's output sat at another
   level than its load diode. A second stage copying the diode at the same current removed the offset.
 - **Tune loop ringing, phase margin near 25 deg.** The integrating capacitor went from 0.5 to 1.2 pF, and the
@@ -207,9 +220,10 @@ Periphery
 - **The tune loop was half of a channel frame.** On the divided clock the gain bench took 62 s a frame at
   typical (78 s before, 31 s with the clock held), because the first divider stage and the clock buffers
   still switch at 100 MHz. The divider moved into the sequencer, which gives the tune clock (tclk) at
-  25 MHz, five periods a frame, on the cycles where the frame's phases switch too. A two-frame gain run at
-  typical went from 102 s to 61 s of CPU with that clock (53 s with no 100 MHz source left in the deck), and
-  the channel netlist lost 44 transistors.
+  25 MHz, five periods a frame, switching on the odd cycles, among them those where the frame's phases switch.
+  In a two-frame gain run at typical the 100 MHz clock and the divider cost 5,801 time points and 102 s of CPU
+  against 3,671 points and 53 s with the divided clock given from outside, and the channel netlist lost 44
+  transistors.
 - **vpre drifted after the operating point.** The first Miller-compensated vpre buffer took 6 us to take up
   the pre-charge's 4.2 uA, so every channel bench's zero level ran 7 to 14 mV a frame in its first frames, and
   any slow integrating loop holds the running level about 8.5 mV off the operating point. A flipped follower
