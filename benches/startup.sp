@@ -41,6 +41,11 @@ xg_s0 0 s0_h 0 0 sg13_hv_nmos w=5.4u l=0.6u ng=1 ad=1.84p as=1.84p pd=11.48u ps=
 xg_rst 0 rst_h 0 0 sg13_hv_nmos w=2.5u l=0.6u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
 xg_injb 0 injb_h 0 0 sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
+* The reference's HBT stalls the time step at slow_cold on the slow ramps while vdda passes about 0.5 to 0.65 V.
+* A current tolerance of 10 pA instead of the default 1 pA lets it through, and so does a 2 ns step cap, at
+* more time points.
+.option abstol=1e-11
+
 .control
 set wr_singlescale
 set wr_vecnames
