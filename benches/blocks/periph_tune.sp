@@ -1,10 +1,14 @@
 periph_tune: tune loop lock from its operating point, replica and pixel resistance
-* Every node gets the 1 TOhm shunt of the channel benches, so that the divider's latches reach
-* their operating point as they do in the channel.
+* Every node gets the 1 TOhm shunt of the channel benches, so that the level shifters and the
+* clock monitor reach their operating point as they do in the channel.
 .option method=gear reltol=1e-4 rshunt=1e12
+* Without a first guess for vt, gmin and source stepping fail at some corners and ngspice falls
+* back to a transient operating point, which leaves the integrator off its rest level.
+.nodeset v(xdut.vt)=1.6
 
-* SWITCHED-CAPACITOR PERIOD, FOUR CLOCK CYCLES
+* TUNE CLOCK PERIOD AND ONE HALF OF C_SC
 .csparam period=40n
+.csparam chalf={cap_carea*20.75*20.75 + 40e-18*4*20.75}
 
 vsupply vdda 0 {vdd}
 vtsupply vddt 0 {vdd}
@@ -37,7 +41,7 @@ xprobe qa pbs probe vddh 0 rin
 .control
 set num_threads=1
 save v(vtune) v(xdut.vt) v(xdut.x) v(xdut.fcfb) v(vddh) i(vma) i(vtsupply) i(vhigh) i(vqm)
-tran 0.1n 2300n
+tran 0.1n 2600n
 let rpix = 0.12/i(vma)
 meas tran rlock avg rpix from=1760n to=2000n
 meas tran vtune_locked avg v(vtune) from=1760n to=2000n
@@ -48,9 +52,13 @@ meas tran tune_vddh_a avg i(vhigh) from=1760n to=2000n
 meas tran vddh_level avg v(vddh) from=1760n to=2000n
 meas tran vtune_start find v(vtune) at=1960n
 meas tran vtune_end find v(vtune) at=2000n
-meas tran rstep avg rpix from=2160n to=2300n
+* The loop and the line take 400 ns to settle after the vddh step.
+meas tran rstep avg rpix from=2440n to=2600n
 let rk = rlock/1000
 echo "pixel_rin_kohm = $&rk"
+* Pixel resistance against the switched-capacitor resistance that one R_in stands for, 1/(4 f C_half).
+let rsc = rlock*4*chalf/period
+echo "pixel_rin_over_sc = $&rsc"
 let xo = (xavg - fcfbavg)*1000
 echo "x_minus_vfcf_mv = $&xo"
 let shift = (rstep - rlock)/rlock*100
@@ -121,11 +129,15 @@ let vstart = vw[0]
 let rstart = rw[0]/1000
 echo "vtune_at_op = $&vstart"
 echo "pixel_rin_at_op_kohm = $&rstart"
+* Error of the periods that end at 200 ns and at 400 ns
 let i200 = floor(200n/tp) - 1
 let v200 = (vw[i200] - vtune_locked)/vtune_locked*100
 echo "vtune_error_at_200ns_pct = $&v200"
 let r200 = dev[i200]/rlock*100
-echo "rin_error_at_200ns_pct = $&r200"
+echo "rin_error_200ns_pct = $&r200"
+let i400 = floor(400n/tp) - 1
+let r400 = dev[i400]/rlock*100
+echo "rin_error_400ns_pct = $&r400"
 
 * PHASE MARGIN FROM THE RING-DOWN
 * Two successive half-cycle peaks give the damping of the dominant pole pair.
