@@ -47,7 +47,8 @@ module sequencer (
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       rst_frame <= 1'b1;
-      {fsh, fpre, s0, pha, phb, inj, sar, tclk} <= '0;
+      fsh <= 1'b1;
+      {fpre, s0, pha, phb, inj, sar, tclk} <= '0;
     end else begin
       rst_frame <= cycle_next >= 17 || cycle_next <= 1;
       fsh  <= cycle_next == 0;

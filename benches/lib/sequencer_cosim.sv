@@ -3,17 +3,17 @@
 
 module sequencer_cosim (
     input  logic [2:0] pins,   // clk, rst_n, test
-    output logic [8:0] phase   // rst_b fsh fpre s0 pha phb inj sar tclk, from bit 8 down
+    output logic [8:0] phase   // rst_b fsh_b fpre s0 pha phb inj sar tclk, from bit 8 down
 );
 
-  logic rst;
+  logic rst, fsh;
 
   sequencer core (
       .clk  (pins[2]),
       .rst_n(pins[1]),
       .test (pins[0]),
       .rst  (rst),
-      .fsh  (phase[7]),
+      .fsh  (fsh),
       .fpre (phase[6]),
       .s0   (phase[5]),
       .pha  (phase[4]),
@@ -23,8 +23,9 @@ module sequencer_cosim (
       .tclk (phase[0])
   );
 
-  // d_cosim presents every output as 0 at the operating point. rst leaves inverted and is turned back by an
-  // XSPICE inverter in the deck, so the operating point sees the sequencer's reset state (rst high).
+  // d_cosim presents every output as 0 at the operating point. rst and fsh leave inverted and are turned back by
+  // XSPICE inverters in the deck, so the operating point sees the sequencer's reset state (both high).
   assign phase[8] = ~rst;
+  assign phase[7] = ~fsh;
 
 endmodule
