@@ -125,9 +125,9 @@ xmref csab stopped_h refs vssa sg13_hv_nmos w=1u l=0.6u ng=1 ad=0.34p as=0.34p p
 xrref2 refs ref vssa rhigh w=0.5u l=220u ; 600 kOhm against the 50 kOhm to the vfcf copy
 
 * START HOLD
-* For about 30 ns after the load lets go, the amplifier inputs are shorted, while x and the
+* For about 50 ns after the load lets go, the amplifier inputs are shorted, while x and the
 * reference settle to the running levels.
-xrlate stopped lt vssa rhigh w=0.5u l=120u
+xrlate stopped lt vssa rhigh w=0.5u l=200u
 xclate lt vssa cap_cmim w=8.2u l=8.2u
 xlate1 lt ltb vdda vssa tune_inv
 xfrz stopped ltb freeze vdda vssa tune_nor

@@ -33,14 +33,17 @@ vma pas pa 0
 xpix pa pbs vtune vddh 0 rin
 
 * TRIM RANGE PROBE, SAME RIN, VTUNE SWEPT
-vprobe probe 0 0
+* A slow ramp during the transient rather than a DC sweep, because the tune loop has no DC
+* operating point at some corners without the transient's first guess.
+vprobe probe 0 pwl(0 0 1700n 3)
 vqa qas 0 0.62
 vqm qas qa 0
-xprobe qa pbs probe vddh 0 rin
+* Its S0 gate sits on the supply source, clear of the bounce that the clock puts on vddh.
+xprobe qa pbs probe vddhs 0 rin
 
 .control
 set num_threads=1
-save v(vtune) v(xdut.vt) v(xdut.x) v(xdut.fcfb) v(vddh) i(vma) i(vtsupply) i(vhigh) i(vqm)
+save v(vtune) v(xdut.vt) v(xdut.x) v(xdut.fcfb) v(vddh) v(probe) i(vma) i(vtsupply) i(vhigh) i(vqm)
 tran 0.1n 2600n
 let rpix = 0.12/i(vma)
 meas tran rlock avg rpix from=1760n to=2000n
@@ -187,13 +190,12 @@ echo "phase_margin_deg = $&pm"
 * highest level the output stage reaches.
 set vddh_at = $&vddh_level
 set vtune_at = $&vtune_locked
-dc vprobe 0 3 5m
 let rprobe = 0.12/i(vqm)
-meas dc rmax find rprobe at=0
-meas dc rmin find rprobe at=$vddh_at
-meas dc rlocked find rprobe at=$vtune_at
+meas tran rmax find rprobe at=0
+meas tran rmin find rprobe when v(probe)=$vddh_at
+meas tran rlocked find rprobe when v(probe)=$vtune_at
 let rfloor = rmax - 0.01*(rmax - rmin)
-meas dc vlow when rprobe=$&rfloor fall=1
+meas tran vlow find v(probe) when rprobe=$&rfloor fall=1
 let low_v = $vtune_at - vlow
 let high_v = $vddh_at - $vtune_at
 let low_pct = (rmax - rlocked)/(rmax - rmin)*100
