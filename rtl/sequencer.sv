@@ -23,6 +23,7 @@ module sequencer (
   logic [4:0] cycle_next;
   logic       test_frame;
   logic       rst_frame;
+  logic       fsh_frame;
 
   assign cycle_next = (cycle == FRAME - 1) ? '0 : cycle + 1'b1;
 
@@ -47,11 +48,11 @@ module sequencer (
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       rst_frame <= 1'b1;
-      fsh <= 1'b1;
+      fsh_frame <= 1'b1;
       {fpre, s0, pha, phb, inj, sar, tclk} <= '0;
     end else begin
       rst_frame <= cycle_next >= 17 || cycle_next <= 1;
-      fsh  <= cycle_next == 0;
+      fsh_frame <= cycle_next == 0;
       fpre <= cycle_next == 1;
       s0   <= (cycle_next >= 2 && cycle_next <= 6) || (cycle_next >= 8 && cycle_next <= 12);
       pha  <= cycle_next >= 2 && cycle_next <= 6;
@@ -65,5 +66,9 @@ module sequencer (
   // The CSA stays in reset, with its reference held on vcsa, from power-up until the first frame, so that the
   // held node never shares a stray charge with the vcsa line, whose string settles in microseconds.
   assign rst = rst_frame || !rst_n;
+
+  // The FCF's plate short is held with it, so that its amplifier sits in unity gain at the operating point
+  // instead of open loop on a floating summing node, whose first short kicked the vfcf and vtune lines.
+  assign fsh = fsh_frame || !rst_n;
 
 endmodule

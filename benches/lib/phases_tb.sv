@@ -6,7 +6,7 @@ module phases_tb;
   localparam int unsigned FRAMES = 26;
 
   logic clk = 1'b0;
-  logic rst_n = 1'b1;
+  logic rst_n = 1'b0;
   logic test;
   logic rst, fsh, fpre, s0, pha, phb, inj, sar, tclk;
 
@@ -20,11 +20,7 @@ module phases_tb;
     forever #5 clk = ~clk;
   end
 
-  // Reset falls at 0 ns, so the registers take their reset levels at the operating point.
-  initial begin
-    rst_n = 1'b0;
-    #5.1 rst_n = 1'b1;
-  end
+  initial #5.1 rst_n = 1'b1;
 
   // EDGES
   initial begin
