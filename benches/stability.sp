@@ -98,8 +98,8 @@ xfcfb_load vdda fcfb_y 0 rppd w=0.5u l=158u ; 8.5 uA
 * The switched capacitor is averaged: 1/(f 2 C_half) = 31 kOhm at 25 MHz from x to 2 vfcf - vcsa, the
 * level that its charge packets see. The copies are second instances with their own lines. The sample
 * and hold is taken as its two hold capacitors, one on the amplifier output and one on vt, joined by
-* the on-resistance of its switches. Its half-period delay is left out, which at the 2 MHz crossover
-* overstates the margin by about 10 deg (the block bench reads the margin from the ring-down).
+* the on-resistance of its switches. Its delay of about 12 ns is left out, which at the 3.5 MHz
+* crossover overstates the margin by about 15 deg.
 xtune_copy_source vcsa tune_csab tune_csab tune_gate ib_tune vdda 0 tune_source_copy
 xtune_copy_sink vfcf tune_fcfb tune_fcfb ib_tune vdda 0 tune_sink_copy
 xtune_cs1 tune_csab 0 cap_cmim w=45u l=45u
@@ -117,9 +117,9 @@ xtune_cx tune_sum 0 cap_cmim w=36u l=36u
 etune_low tune_low 0 poly(2) tune_fcfb 0 tune_csab 0 0 2 -1
 xtune_sc tune_sum tune_low 0 rppd w=0.5u l=59.5u
 xtune_rxf tune_sum tune_xf 0 rhigh w=0.5u l=18.4u
-xtune_cxf tune_xf 0 cap_cmim w=8.2u l=8.2u
+xtune_cxf tune_xf 0 cap_cmim w=4u l=4u
 xtune_rref tune_fcfb tune_ref 0 rhigh w=0.5u l=18.4u
-xtune_cref tune_ref 0 cap_cmim w=8.2u l=8.2u
+xtune_cref tune_ref 0 cap_cmim w=4u l=4u
 xtune_amp tune_ref tune_xf tune_x ib_tune vdda vddh 0 tune_amp
 vprobe_tune tune_x tune_vi dc 0 ac 0
 iprobe_tune 0 tune_x dc 0 ac 0

@@ -42,12 +42,12 @@ xmsb3 btop p1h fcfb vssa sg13_hv_nmos w=1u l=0.6u ng=1 ad=0.34p as=0.34p pd=2.68
 xmsb4 bbot p1h x vssa sg13_hv_nmos w=1u l=0.6u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * ERROR AMPLIFIER AND OUTPUT STAGE
-* Both inputs see a 5 ns filter, which takes a third off the ripple of x and of the vfcf copy.
+* Both inputs see a short filter against the 50 MHz ripple of x and of the vfcf copy.
 xamp ref xf vi ib vdda vddh vssa tune_amp
 xrxf x xf vssa rhigh w=0.5u l=18.4u ; 50 kOhm
-xcxf xf vssa cap_cmim w=8.2u l=8.2u
+xcxf xf vssa cap_cmim w=4u l=4u
 xrref1 fcfb ref vssa rhigh w=0.5u l=18.4u
-xcref ref vssa cap_cmim w=8.2u l=8.2u
+xcref ref vssa cap_cmim w=4u l=4u
 
 * SAMPLE AND HOLD
 * The amplifier output carries the ripple of x, up to 150 mV. Each hold capacitor samples it at the end of one half
@@ -200,10 +200,10 @@ xmpdiode pbias pbias vddh vddh sg13_hv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=
 xmpload vt pbias vddh vddh sg13_hv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 2 uA
 
 * INTEGRATING CAPACITOR
-* Miller around the output stage. The series resistor puts a zero near 1 MHz, which keeps
+* Miller around the output stage. The series resistor puts a zero near 0.8 MHz, which keeps
 * the loop from ringing with the delay of the sample and hold.
 xrzero vt zero vssa rppd w=0.5u l=170u ; 88 kOhm
-xcint zero y cap_cmim w=35u l=35u ; 1.8 pF
+xcint zero y cap_cmim w=38u l=38u ; 2.2 pF
 
 .ends tune_amp
 
