@@ -129,7 +129,7 @@ xtune_hold_vt tune_vt 0 cap_cmim w=10u l=10u
 xtune_cvt tune_vt 0 cap_cmim w=4u l=4u
 xtune_l1 tune_vt tune_l1 0 rppd w=0.5u l=200u
 xtune_l2 tune_l1 tune_line 0 rppd w=0.5u l=200u
-xtune_lc tune_line 0 cap_cmim w=8.2u l=8.2u
+xtune_lc tune_line 0 cap_cmim w=11u l=11u
 
 .control
 set wr_singlescale

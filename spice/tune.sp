@@ -71,7 +71,7 @@ xcs vt vssa cap_cmim w=4u l=4u
 * One section against the glitches of the hold switches.
 xrline1 vt line vssa rppd w=0.5u l=200u
 xrline2 line vtune vssa rppd w=0.5u l=200u
-xcline vtune vssa cap_cmim w=8.2u l=8.2u
+xcline vtune vssa cap_cmim w=11u l=11u
 
 * CLOCK BUFFER ON VDDA
 * The sequencer gives the clock divided by four, because the switched capacitor's charge packets set the time
