@@ -50,9 +50,10 @@ xrref1 fcfb ref vssa rhigh w=0.5u l=18.4u
 xcref ref vssa cap_cmim w=4u l=4u
 
 * SAMPLE AND HOLD
-* The amplifier output carries the ripple of x, up to 150 mV. Each hold capacitor samples it at the end of one half
-* period and drives vt through the next, so the replica and the pixel line see only held values, updated
-* every 20 ns. The line filter then needs no 50 MHz attenuation and adds no lag to the lock.
+* The amplifier output carries the ripple of x, up to 150 mV. Each 150 fF hold capacitor samples it
+* at the end of one half period and drives vt through the next, so the replica and the pixel line see
+* only held values, updated every 20 ns. The line filter then needs no 50 MHz attenuation and adds
+* little lag to the lock.
 xmatn vi p2h va vssa sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xmatp vi p2hb va vddh sg13_hv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xholda va vssa cap_cmim w=10u l=10u
@@ -63,7 +64,7 @@ xmaon va p1h vt vssa sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u 
 xmaop va p1hb vt vddh sg13_hv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xmbon vb p2h vt vssa sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xmbop vb p2hb vt vddh sg13_hv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmon vi stopped_h vt vssa sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmon vi stopped_h vt vssa sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; vt follows vi while the clock is stopped
 xmop vi stopped_hb vt vddh sg13_hv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xcs vt vssa cap_cmim w=4u l=4u
 
@@ -120,7 +121,7 @@ xls3 stopped stoppedb stopped_h stopped_hb vddh vssa tune_shift
 * In the running loop x stands 7.7 % of vcsa - vfcf above its average just before each charge
 * packet. While the clock is stopped a divider lifts the amplifier's reference by that much, so
 * x waits at that level and the first packets leave no net error for the integrator. Without it
-* the loop moved by 2 % in the first 100 ns.
+* the first packets pushed the lock 2 % away in the first 150 ns.
 xmref csab stopped_h refs vssa sg13_hv_nmos w=1u l=0.6u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xrref2 refs ref vssa rhigh w=0.5u l=220u ; 600 kOhm against the 50 kOhm to the vfcf copy
 
