@@ -77,7 +77,7 @@ xvdump_c1 vdump_y 0 cap_cmim w=90u l=90u
 xvdump_w vdump_y 0 cparasitic c=20f
 
 * TUNE COPIES, each with its line capacitance and the replica's current
-xcopy_source vcsa csab_y csab_x csab_gate ib_tune vdda 0 tune_source_copy
+xcopy_source vcsa csab_y csab_x ib_tune vdda 0 tune_source_copy
 vprobe_csab csab_x csab_y dc 0 ac 0
 iprobe_csab 0 csab_x dc 0 ac 0
 xcsab_c1 csab_y 0 cap_cmim w=45u l=45u
@@ -96,11 +96,8 @@ xfcfb_load vdda fcfb_y 0 rppd w=0.5u l=158u ; 8.5 uA
 
 * TUNE LOOP
 * The switched capacitor is averaged: 1/(f 2 C_half) = 31 kOhm at 25 MHz from x to 2 vfcf - vcsa, the
-* level that its charge packets see. The copies are second instances with their own lines. The sample
-* and hold is taken as its two hold capacitors, one on the amplifier output and one on vt, joined by
-* the on-resistance of its switches. Its delay of about 12 ns is left out, which at the 3.5 MHz
-* crossover overstates the margin by about 15 deg.
-xtune_copy_source vcsa tune_csab tune_csab tune_gate ib_tune vdda 0 tune_source_copy
+* level that its charge packets see. The copies are second instances with their own lines.
+xtune_copy_source vcsa tune_csab tune_csab ib_tune vdda 0 tune_source_copy
 xtune_copy_sink vfcf tune_fcfb tune_fcfb ib_tune vdda 0 tune_sink_copy
 xtune_cs1 tune_csab 0 cap_cmim w=45u l=45u
 xtune_cs2 tune_csab 0 cap_cmim w=45u l=45u
@@ -116,20 +113,15 @@ xtune_rep2 tune_mid tune_sum tune_vt vddh 0 rin
 xtune_cx tune_sum 0 cap_cmim w=36u l=36u
 etune_low tune_low 0 poly(2) tune_fcfb 0 tune_csab 0 0 2 -1
 xtune_sc tune_sum tune_low 0 rppd w=0.5u l=59.5u
-xtune_rxf tune_sum tune_xf 0 rhigh w=0.5u l=18.4u
-xtune_cxf tune_xf 0 cap_cmim w=4u l=4u
-xtune_rref tune_fcfb tune_ref 0 rhigh w=0.5u l=18.4u
-xtune_cref tune_ref 0 cap_cmim w=4u l=4u
-xtune_amp tune_ref tune_xf tune_x ib_tune vdda vddh 0 tune_amp
-vprobe_tune tune_x tune_vi dc 0 ac 0
+xtune_amp tune_fcfb tune_sum tune_x ib_tune vdda vddh 0 tune_amp
+vprobe_tune tune_x tune_vt dc 0 ac 0
 iprobe_tune 0 tune_x dc 0 ac 0
-xtune_hold_vi tune_vi 0 cap_cmim w=10u l=10u
-xtune_switch tune_vi tune_vt 0 rppd w=0.5u l=10u
-xtune_hold_vt tune_vt 0 cap_cmim w=10u l=10u
-xtune_cvt tune_vt 0 cap_cmim w=4u l=4u
 xtune_l1 tune_vt tune_l1 0 rppd w=0.5u l=200u
-xtune_l2 tune_l1 tune_line 0 rppd w=0.5u l=200u
-xtune_lc tune_line 0 cap_cmim w=11u l=11u
+xtune_l2 tune_l1 tune_l2 0 rppd w=0.5u l=200u
+xtune_lc1 tune_l2 0 cap_cmim w=8.2u l=8.2u
+xtune_l3 tune_l2 tune_l3 0 rppd w=0.5u l=200u
+xtune_l4 tune_l3 tune_line 0 rppd w=0.5u l=200u
+xtune_lc2 tune_line 0 cap_cmim w=16u l=16u
 
 .control
 set wr_singlescale

@@ -6,16 +6,13 @@ rimpix supply step: 50 mV on vdda at six instants of the integration, against a 
 .include build/rtl/phases.sp
 
 * PHOTONS: none, the output shift alone is read
-* The step falls in the first frame, against the quiet run's first frame. In a run at typical each instant
-* read within 0.3 mV of the same step in the second frame (10.73 against 10.60 mV at the worst), at half the
-* time.
-vstep vdda_step 0 pwl(0 0 {start+step_at} 0 {start+step_at+1n} {step})
+vstep vdda_step 0 pwl(0 0 {start+frame+step_at} 0 {start+frame+step_at+1n} {step})
 
 .option method=gear reltol=1e-4
 .control
 save xsar.top xdut.vfcf xdut.vpre
-tran 1n 210n
-meas tran quiet find v(xsar.top) at=205n
+tran 1n 410n
+meas tran quiet find v(xsar.top) at=405n
 set quiet_value = "$&quiet"
 linearize xdut.vfcf xdut.vpre
 set quiet_plot = $curplot
@@ -27,12 +24,12 @@ foreach when 45n 69n 75n 81n 105n 129n
   alterparam step = 0.05
   alterparam step_at = $when
   reset
-  tran 1n 210n
-  meas tran stepped find v(xsar.top) at=205n
+  tran 1n 410n
+  meas tran stepped find v(xsar.top) at=405n
   echo stepped$index = $&stepped
   echo quiet$index = $quiet_value
   linearize xdut.vfcf xdut.vpre
-  let from = 10n + $when
+  let from = 210n + $when
   let inside = time ge from
   let vfcf_change = abs(v(xdut.vfcf) - {$quiet_plot}.v(xdut.vfcf))*inside
   let vpre_change = abs(v(xdut.vpre) - {$quiet_plot}.v(xdut.vpre))*inside

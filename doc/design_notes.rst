@@ -318,20 +318,25 @@ Channel and benches
   typical; every frame's output moved by the same 0.24 mV and the differences between frames by at most
   0.02 mV, so the benches print at 1 ns and leave the step to the truncation control.
 
-- **The zero level drifted through the first frames.** A run with no photons read 218.31, 217.85, 217.59,
-  217.42 and 217.39 mV in frames 1 to 5 at typical, which biased the gain bench by -0.074 mV a photon
-  (about 5 %) and put 0.2 mV into one photon after 1000. R_in carries 0.12 V at rest, and each window
+- **The zero level drifts through the first frames.** A run with no photons read 218.31, 217.85, 217.59,
+  217.42 and 217.39 mV in frames 1 to 5 at typical, which biases the gain bench by about -0.074 mV a photon
+  (5 %) and puts about 0.2 mV into one photon after 1000. R_in carries 0.12 V at rest, and each window
   integrates about 200 mV of that current before the flip cancels it, so a change of R_in between the two
-  windows moves the zero level by about 0.2 mV per 0.1 %. The tune loop took 600 to 1640 ns to lock from
-  its operating point. With the loop's new start (a sampled output, a start offset and balanced start paths)
-  frames 1 to 6 sit within 0.05 mV of each other; frame 0, in which the loop still moves by 0.7 %, reads
-  1 mV low, so the mismatch gain bench keeps its lock frame.
+  windows moves the zero level by about 0.2 mV per 0.1 %, and the tune loop takes 600 to 1640 ns to lock from
+  its operating point. A tune loop with a sampled output, a start offset and balanced start paths locked to
+  0.1 % within 240 to 600 ns on its block bench and held frames 1 to 6 within 0.05 mV of each other, but with
+  it the channel's operating point failed in 4 of 10 mismatch samples at typical, and the transients stalled
+  at slow_cold, so it was not taken. This stays open.
 - **The first plate short kicked vfcf by 24 mV and vtune by 19 mV.** At the operating point the FCF amplifier
   was open loop on a floating summing node, and the first plate short swung it back through its input pair
   into the vfcf line, whose filter then took 1.5 us to recover. The sequencer now holds the plate short
   while rst_n is low, as it holds the CSA reset, and the co-simulated frame bench turns fsh back from an
-  inverted d_cosim output, as it does rst. That operating point converges only by source stepping under
-  co-simulation, with a nodeset on the summing node and the output.
+  inverted d_cosim output, as it does rst. Under co-simulation that operating point converges only by source
+  stepping, from a nodeset on the summing node and the output.
+- **The reference's HBT stalled the channel transients at slow_cold.** With the plate short held at the
+  operating point, every channel bench at slow_cold stopped at 63 ns with a time step of 1e-21 s in the
+  bias block's HBT. The channel benches run at a current tolerance of 10 pA instead of 1 pA, as the start-up
+  bench does.
 
 Crossed corners
 ---------------

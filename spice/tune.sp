@@ -5,7 +5,7 @@ xmbias ib ib vssa vssa sg13_lv_nmos w=10u l=2u ng=5 ad=3.4p as=3.4p pd=20.68u ps
 
 * VCSA AND VFCF COPIES
 * The replica and the switched capacitor draw 8 uA at lock, far more than the quiet lines can give.
-xcsacopy vcsa csab csab pass ib vdda vssa tune_source_copy
+xcsacopy vcsa csab csab ib vdda vssa tune_source_copy
 xcsab1 csab vssa cap_cmim w=45u l=45u
 xcsab2 csab vssa cap_cmim w=45u l=45u
 xcsab3 csab vssa cap_cmim w=45u l=45u
@@ -24,7 +24,7 @@ xrstand csab fcfb vssa rppd w=0.5u l=480u ; 0.5 uA
 xreplica1 csab mid vt vddh vssa rin
 xreplica2 mid x vt vddh vssa rin
 xwmid mid vssa cparasitic c=5f
-xcx1 x vssa cap_cmim w=36u l=36u ; 1.9 pF keeps the pole of x near 5 MHz, with 17 mV of ripple
+xcx1 x vssa cap_cmim w=36u l=36u ; 1.9 pF keeps the pole of x near 5 MHz, with 20 mV of ripple
 
 * SWITCHED CAPACITORS
 * Two halves of C_sc work on opposite phases of the clock divided by four. Each is charged to
@@ -42,37 +42,17 @@ xmsb3 btop p1h fcfb vssa sg13_hv_nmos w=1u l=0.6u ng=1 ad=0.34p as=0.34p pd=2.68
 xmsb4 bbot p1h x vssa sg13_hv_nmos w=1u l=0.6u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * ERROR AMPLIFIER AND OUTPUT STAGE
-* Both inputs see a short filter against the 50 MHz ripple of x and of the vfcf copy.
-xamp ref xf vi ib vdda vddh vssa tune_amp
-xrxf x xf vssa rhigh w=0.5u l=18.4u ; 50 kOhm
-xcxf xf vssa cap_cmim w=4u l=4u
-xrref1 fcfb ref vssa rhigh w=0.5u l=18.4u
-xcref ref vssa cap_cmim w=4u l=4u
-
-* SAMPLE AND HOLD
-* The amplifier output carries the ripple of x, up to 150 mV. Each 150 fF hold capacitor samples it
-* at the end of one half period and drives vt through the next, so the replica and the pixel line see
-* only held values, updated every 20 ns. The line filter then needs no 50 MHz attenuation and adds
-* little lag to the lock.
-xmatn vi p2h va vssa sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmatp vi p2hb va vddh sg13_hv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xholda va vssa cap_cmim w=10u l=10u
-xmbtn vi p1h vb vssa sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmbtp vi p1hb vb vddh sg13_hv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xholdb vb vssa cap_cmim w=10u l=10u
-xmaon va p1h vt vssa sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmaop va p1hb vt vddh sg13_hv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmbon vb p2h vt vssa sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmbop vb p2hb vt vddh sg13_hv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmon vi stopped_h vt vssa sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; vt follows vi while the clock is stopped
-xmop vi stopped_hb vt vddh sg13_hv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xcs vt vssa cap_cmim w=4u l=4u
+xamp fcfb x vt ib vdda vddh vssa tune_amp
 
 * LINE FILTER
-* One section against the glitches of the hold switches.
+* The pixels see vt through two RC sections outside the loop, which strip the 50 MHz ripple.
+* The first capacitor is small, which keeps the load on vt, and so the output pole, light.
 xrline1 vt line vssa rppd w=0.5u l=200u
-xrline2 line vtune vssa rppd w=0.5u l=200u
-xcline vtune vssa cap_cmim w=11u l=11u
+xrline2 line line2 vssa rppd w=0.5u l=200u
+xcline line2 vssa cap_cmim w=8.2u l=8.2u
+xrline3 line2 line3 vssa rppd w=0.5u l=200u
+xrline4 line3 vtune vssa rppd w=0.5u l=200u
+xcline2 vtune vssa cap_cmim w=16u l=16u ; second pole near 2 MHz, a twenty-fifth of the ripple
 
 * CLOCK BUFFER ON VDDA
 * The sequencer gives the clock divided by four, because the switched capacitor's charge packets set the time
@@ -91,11 +71,11 @@ xd2b d2b d2 vdda vssa tune_inv
 * CLOCK MONITOR
 * With the clock stopped (at the DC operating point) the switched capacitor carries no
 * current and the integrator would rail. The monitor then loads x with a resistor that
-* holds the replica within about 1.5 % of its lock at the three corners. It watches the
-* divided clock, so that its ramps do not add time points at every clock edge. Either
-* level of the divided clock held for about 40 ns counts as a stopped clock, so the load
-* lets go at the first divided edge. The monitor has its own buffers, because any load on
-* the phases moves the lock by about 2 %.
+* holds the replica within about 15 % of its lock, so the loop starts near its final
+* state. It watches the divided clock, so that its ramps do not add time points at every
+* clock edge. Either level of the divided clock held for about 40 ns counts as a stopped
+* clock, so the load lets go at the first divided edge. The monitor has its own buffers,
+* because any load on the phases moves the lock by about 2 %.
 xmi1 slow clkm vdda vssa tune_inv
 xmi2 clkm clkp vdda vssa tune_inv
 xrmon1 clkp mon1 vssa rhigh w=0.5u l=305u ; 0.83 MOhm in rhigh, whose fifth of the rppd area keeps the clocked load light
@@ -112,44 +92,20 @@ xstop1p stopped run1 vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17
 xstop2p stopped run2 vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xstop1n stopped run1 stopm vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xstop2n stopm run2 vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xrstart x start vssa rppd w=0.5u l=231u ; lock at op 1.3 % low at typical, 1 % high at slow_cold and fast_hot
+xrstart x start vssa rppd w=0.5u l=211u ; holds the replica near its lock at typical
 xmstart start stopped vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xstopinv stopped stoppedb vdda vssa tune_inv
-xls3 stopped stoppedb stopped_h stopped_hb vddh vssa tune_shift
-
-* START OFFSET
-* In the running loop x stands 7.7 % of vcsa - vfcf above its average just before each charge
-* packet. While the clock is stopped a divider lifts the amplifier's reference by that much, so
-* x waits at that level and the first packets leave no net error for the integrator. Without it
-* the first packets pushed the lock 2 % away in the first 150 ns.
-xmref csab stopped_h refs vssa sg13_hv_nmos w=1u l=0.6u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xrref2 refs ref vssa rhigh w=0.5u l=220u ; 600 kOhm against the 50 kOhm to the vfcf copy
-
-* START HOLD
-* For about 50 ns after the load lets go, the amplifier inputs are shorted, while x and the
-* reference settle to the running levels.
-xrlate stopped lt vssa rhigh w=0.5u l=200u
-xclate lt vssa cap_cmim w=8.2u l=8.2u
-xlate1 lt ltb vdda vssa tune_inv
-xfrz stopped ltb freeze vdda vssa tune_nor
-xmfreeze xf freeze ref vssa sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-
-* START BALANCE
-* The copies carry 8 uA once the clock runs. While it is stopped the replica takes 4 uA into
-* the start resistor, a second replica carries the same from csab to fcfb, and a half copy of
-* the vcsa pass device feeds fcfb the rest, so that neither copy steps when the clock starts.
-* Both track the replica and the pass device over the corners, where resistors from vdda and
-* csab left the vfcf copy 2 uA out and moved it by 20 mV.
-xstartrep1 csab smid vt stopped_h vssa rin
-xstartrep2 smid fcfb vt stopped_h vssa rin
-xmirror fcfb mgate vdda vdda sg13_lv_pmos w=6.5u l=1u ng=1 ad=2.21p as=2.21p pd=13.68u ps=13.68u
-xmgn pass stopped mgate vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmgp pass stoppedb mgate vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmgoff mgate stopped vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* The copies of vcsa and vfcf carry 8 uA once the clock runs. While it is stopped the replica
+* takes 4 uA of it into the start resistor, and two more paths give each copy the rest, so
+* that neither steps when the clock starts. A step of either moves the trim's gate drive and
+* so the lock by about 0.2 % per mV.
+xrstart2 csab start2 vssa rppd w=1u l=124u
+xmstart2 start2 stopped fcfb vssa sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xrstart3 vdda start3 vssa rppd w=0.5u l=336u
+xmstart3 start3 stopped fcfb vssa sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * LEVEL SHIFT
-xls1 p1 d1b p1h p1hb vddh vssa tune_shift
-xls2 p2 d2b p2h p2hb vddh vssa tune_shift
+xls1 p1 d1b p1h vddh vssa tune_shift
+xls2 p2 d2b p2h vddh vssa tune_shift
 
 .subckt tune_inv a y vdd vss
 xn y a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
@@ -163,9 +119,9 @@ xp1 y a m vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=2.88u ps=2
 xp2 m b vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=2.88u ps=2.88u
 .ends tune_nor
 
-* Inputs y and yb are vdda logic, z swings 0 to vddh and q is its complement. The input pair sees
-* vdda on its gates and keeps the short channel.
-.subckt tune_shift y yb z q vddh vss
+* Inputs y and yb are vdda logic and z swings 0 to vddh. The input pair sees vdda on its gates and
+* keeps the short channel.
+.subckt tune_shift y yb z vddh vss
 xn1 q y vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xn2 qb yb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xp1 q qb vddh vddh sg13_hv_pmos w=0.3u l=0.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
@@ -180,13 +136,10 @@ xp3 z q vddh vddh sg13_hv_pmos w=1.1u l=0.5u ng=1 ad=0.374p as=0.374p pd=3.08u p
 xmterr terr ib vssa vssa sg13_lv_nmos w=3u l=2u ng=3 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; 3 uA
 * FIRST STAGE
 * The second stage copies the load diode at the same current, so the first stage's output
-* sits at the diode level and has no systematic offset. Each 1 mV at x is 1.7 % of R. The
-* pair is degenerated, so that the 10 mV of ripple between its inputs stays in its linear range.
-xmerrp errload inp srcp vssa sg13_lv_nmos w=10u l=2u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u ; wide pair for low random offset
-xmerrn vint inn srcn vssa sg13_lv_nmos w=10u l=2u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
-xrsrcp srcp terr vssa rppd w=0.5u l=38u ; 20 kOhm
-xrsrcn srcn terr vssa rppd w=0.5u l=38u
-xmerrd errload errload vdda vdda sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; short: a first-stage gain near 6
+* sits at the diode level and has no systematic offset. Each 1 mV at x is 1.7 % of R.
+xmerrp errload inp terr vssa sg13_lv_nmos w=10u l=2u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u ; wide pair for low random offset
+xmerrn vint inn terr vssa sg13_lv_nmos w=10u l=2u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+xmerrd errload errload vdda vdda sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; short: a first-stage gain near 12 keeps the integrator's linear range near 8 mV
 xmerro vint errload vdda vdda sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmsecond y vint vdda vdda sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; same device and current as merrd
 xmsecondload y ib vssa vssa sg13_lv_nmos w=1.5u l=2u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; 1.5 uA
@@ -194,33 +147,33 @@ xmsecondload y ib vssa vssa sg13_lv_nmos w=1.5u l=2u ng=1 ad=0.51p as=0.51p pd=3
 * OUTPUT STAGE ON VDDH
 xmdrive casc y vssa vssa sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmcasc vt vdda casc vssa sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; keeps vddh off the thin-oxide device
-* A current source, not a resistor, pulls up, so the stage keeps its 2 uA, and the loop its
-* speed, at slow_cold, where vt sits 0.47 V below vddh.
-xmpbias pbias ib vssa vssa sg13_lv_nmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; 0.5 uA
-xmpdiode pbias pbias vddh vddh sg13_hv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmpload vt pbias vddh vddh sg13_hv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 2 uA
+xrpu1 vddh pu1 vssa rppd w=0.5u l=100u
+xrpu2 pu1 pu2 vssa rppd w=0.5u l=100u
+xrpu3 pu2 pu3 vssa rppd w=0.5u l=100u
+xrpu4 pu3 pu4 vssa rppd w=0.5u l=100u
+xrpu5 pu4 pu5 vssa rppd w=0.5u l=100u
+xrpu6 pu5 pu6 vssa rppd w=0.5u l=100u
+xrpu7 pu6 pu7 vssa rppd w=0.5u l=100u
+xrpu8 pu7 vt vssa rppd w=0.5u l=100u
 
 * INTEGRATING CAPACITOR
-* Miller around the output stage. The series resistor puts a zero near 0.8 MHz, which keeps
-* the loop from ringing with the delay of the sample and hold.
-xrzero vt zero vssa rppd w=0.5u l=170u ; 88 kOhm
-xcint zero y cap_cmim w=38u l=38u ; 2.2 pF
+* Miller around the output stage. The series resistor puts a zero near 3 MHz, below the
+* loop crossover, which keeps the faster integrator from ringing.
+xrzero vt zero vssa rppd w=0.5u l=180u
+xcint zero y cap_cmim w=20u l=20u
 
 .ends tune_amp
 
 * The pass device sources, with Miller compensation from its gate, because the 12 pF line would
-* otherwise make a second pole as low as the amplifier's own. The resistor in series with the
-* Miller capacitor takes its right-half-plane zero off the crossover, which lets the loop cross at
-* 1.3 MHz rather than 0.5 MHz. Port gate lets the start path copy the pass device.
-.subckt tune_source_copy in sense out gate ib vdda vssa
+* otherwise make a second pole as low as the amplifier's own.
+.subckt tune_source_copy in sense out ib vdda vssa
 xmtail tail ib vssa vssa sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; 1 uA
 xmp load sense tail vssa sg13_lv_nmos w=5u l=2u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; gm/ID 17 at L 2u
 xmn gate in tail vssa sg13_lv_nmos w=5u l=2u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 xmd load load vdda vdda sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmo gate load vdda vdda sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmpass out gate vdda vdda sg13_lv_pmos w=16u l=1u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u ; sources up to 20 uA
-xcc gate ccz cap_cmim w=25u l=25u
-xrcc ccz out vssa rppd w=0.5u l=80u ; 42 kOhm
+xcc gate out cap_cmim w=45u l=45u
 .ends tune_source_copy
 
 .subckt tune_sink_copy in sense out ib vdda vssa
@@ -230,6 +183,5 @@ xmn gate in tail vssa sg13_lv_nmos w=5u l=2u ng=1 ad=1.7p as=1.7p pd=10.68u ps=1
 xmd load load vdda vdda sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmo gate load vdda vdda sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmsink out gate vssa vssa sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xcc gate ccz cap_cmim w=25u l=25u
-xrcc ccz out vssa rppd w=0.5u l=80u
+xcc gate out cap_cmim w=52u l=52u
 .ends tune_sink_copy

@@ -1,14 +1,10 @@
 periph_tune: tune loop lock from its operating point, replica and pixel resistance
-* Every node gets the 1 TOhm shunt of the channel benches, so that the level shifters and the
-* clock monitor reach their operating point as they do in the channel.
+* Every node gets the 1 TOhm shunt of the channel benches, so that the divider's latches reach
+* their operating point as they do in the channel.
 .option method=gear reltol=1e-4 rshunt=1e12
-* Without a first guess for vt, gmin and source stepping fail at some corners and ngspice falls
-* back to a transient operating point, which leaves the integrator off its rest level.
-.nodeset v(xdut.vt)=1.6
 
-* TUNE CLOCK PERIOD AND ONE HALF OF C_SC
+* SWITCHED-CAPACITOR PERIOD, FOUR CLOCK CYCLES
 .csparam period=40n
-.csparam chalf={cap_carea*20.75*20.75 + 40e-18*4*20.75}
 
 vsupply vdda 0 {vdd}
 vtsupply vddt 0 {vdd}
@@ -33,18 +29,15 @@ vma pas pa 0
 xpix pa pbs vtune vddh 0 rin
 
 * TRIM RANGE PROBE, SAME RIN, VTUNE SWEPT
-* A slow ramp during the transient rather than a DC sweep, because the tune loop has no DC
-* operating point at some corners without the transient's first guess.
-vprobe probe 0 pwl(0 0 1700n 3)
+vprobe probe 0 0
 vqa qas 0 0.62
 vqm qas qa 0
-* Its S0 gate sits on the supply source, clear of the bounce that the clock puts on vddh.
-xprobe qa pbs probe vddhs 0 rin
+xprobe qa pbs probe vddh 0 rin
 
 .control
 set num_threads=1
-save v(vtune) v(xdut.vt) v(xdut.x) v(xdut.fcfb) v(vddh) v(probe) i(vma) i(vtsupply) i(vhigh) i(vqm)
-tran 0.1n 2600n
+save v(vtune) v(xdut.vt) v(xdut.x) v(xdut.fcfb) v(vddh) i(vma) i(vtsupply) i(vhigh) i(vqm)
+tran 0.1n 2300n
 let rpix = 0.12/i(vma)
 meas tran rlock avg rpix from=1760n to=2000n
 meas tran vtune_locked avg v(vtune) from=1760n to=2000n
@@ -55,13 +48,9 @@ meas tran tune_vddh_a avg i(vhigh) from=1760n to=2000n
 meas tran vddh_level avg v(vddh) from=1760n to=2000n
 meas tran vtune_start find v(vtune) at=1960n
 meas tran vtune_end find v(vtune) at=2000n
-* The loop and the line take 400 ns to settle after the vddh step.
-meas tran rstep avg rpix from=2440n to=2600n
+meas tran rstep avg rpix from=2160n to=2300n
 let rk = rlock/1000
 echo "pixel_rin_kohm = $&rk"
-* Pixel resistance against the switched-capacitor resistance that one R_in stands for, 1/(4 f C_half).
-let rsc = rlock*4*chalf/period
-echo "pixel_rin_over_sc = $&rsc"
 let xo = (xavg - fcfbavg)*1000
 echo "x_minus_vfcf_mv = $&xo"
 let shift = (rstep - rlock)/rlock*100
@@ -132,15 +121,11 @@ let vstart = vw[0]
 let rstart = rw[0]/1000
 echo "vtune_at_op = $&vstart"
 echo "pixel_rin_at_op_kohm = $&rstart"
-* Error of the periods that end at 200 ns and at 400 ns
 let i200 = floor(200n/tp) - 1
 let v200 = (vw[i200] - vtune_locked)/vtune_locked*100
 echo "vtune_error_at_200ns_pct = $&v200"
 let r200 = dev[i200]/rlock*100
-echo "rin_error_200ns_pct = $&r200"
-let i400 = floor(400n/tp) - 1
-let r400 = dev[i400]/rlock*100
-echo "rin_error_400ns_pct = $&r400"
+echo "rin_error_at_200ns_pct = $&r200"
 
 * PHASE MARGIN FROM THE RING-DOWN
 * Two successive half-cycle peaks give the damping of the dominant pole pair.
@@ -190,12 +175,13 @@ echo "phase_margin_deg = $&pm"
 * highest level the output stage reaches.
 set vddh_at = $&vddh_level
 set vtune_at = $&vtune_locked
+dc vprobe 0 3 5m
 let rprobe = 0.12/i(vqm)
-meas tran rmax find rprobe at=0
-meas tran rmin find rprobe when v(probe)=$vddh_at
-meas tran rlocked find rprobe when v(probe)=$vtune_at
+meas dc rmax find rprobe at=0
+meas dc rmin find rprobe at=$vddh_at
+meas dc rlocked find rprobe at=$vtune_at
 let rfloor = rmax - 0.01*(rmax - rmin)
-meas tran vlow find v(probe) when rprobe=$&rfloor fall=1
+meas dc vlow when rprobe=$&rfloor fall=1
 let low_v = $vtune_at - vlow
 let high_v = $vddh_at - $vtune_at
 let low_pct = (rmax - rlocked)/(rmax - rmin)*100
