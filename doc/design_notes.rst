@@ -325,8 +325,8 @@ Channel and benches
   windows moves the zero level by about 0.2 mV per 0.1 %, and the tune loop takes 600 to 1640 ns to lock from
   its operating point. A tune loop with a sampled output, a start offset and balanced start paths locked to
   0.1 % within 240 to 600 ns on its block bench and held frames 1 to 6 within 0.05 mV of each other, but with
-  it the channel's operating point failed in 4 of 10 mismatch samples at typical, and the transients stalled
-  at slow_cold, so it was not taken. This stays open.
+  it the channel's operating point failed in 4 of 10 mismatch samples at typical, so it was not taken. This
+  stays open.
 - **The first plate short kicked vfcf by 24 mV and vtune by 19 mV.** At the operating point the FCF amplifier
   was open loop on a floating summing node, and the first plate short swung it back through its input pair
   into the vfcf line, whose filter then took 1.5 us to recover. The sequencer now holds the plate short
@@ -334,7 +334,7 @@ Channel and benches
   inverted d_cosim output, as it does rst. Under co-simulation that operating point converges only by source
   stepping, from a nodeset on the summing node and the output.
 - **The reference's HBT stalled the channel transients at slow_cold.** With the plate short held at the
-  operating point, every channel bench at slow_cold stopped at 63 ns with a time step of 1e-21 s in the
+  operating point and the faster-locking tune loop, every channel bench at slow_cold stopped at 63 ns with a time step of 1e-21 s in the
   bias block's HBT. The channel benches run at a current tolerance of 10 pA instead of 1 pA, as the start-up
   bench does.
 
