@@ -14,6 +14,9 @@ iph2 0 det pulse(0 {10*iph} {start+2*frame+70n} 0.5n 0.5n 4.5n 10u)
 vstep vdda_step 0 0
 
 .option method=gear reltol=1e-4
+* Mismatch samples have lost their operating point in the reference's HBT at the default current tolerance
+* of 1 pA (four of ten in one run), so this bench takes 10 pA.
+.option abstol=1e-11
 .control
 save xsar.top
 tran 1n 610n

@@ -334,9 +334,11 @@ Channel and benches
   inverted d_cosim output, as it does rst. Under co-simulation that operating point converges only by source
   stepping, from a nodeset on the summing node and the output.
 - **The reference's HBT stalled the channel transients at slow_cold.** With the plate short held at the
-  operating point and the faster-locking tune loop, every channel bench at slow_cold stopped at 63 ns with a time step of 1e-21 s in the
-  bias block's HBT. The channel benches run at a current tolerance of 10 pA instead of 1 pA, as the start-up
-  bench does.
+  operating point and the faster-locking tune loop, every channel bench at slow_cold stopped at 63 ns with a
+  time step of 1e-21 s in the bias block's HBT, and four of ten mismatch samples at typical lost their operating
+  point in it. A current tolerance of 10 pA instead of 1 pA cured both, but it broke the operating point of the
+  slow_cold benches with the present tune loop, so only the co-simulated frame bench, the mismatch gain bench
+  and the start-up bench take it.
 
 Crossed corners
 ---------------

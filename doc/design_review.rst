@@ -193,4 +193,6 @@ apart from the channel benches. The faults found are kept here with the same col
      - At 30 s a frame the channel benches need 150 to 175 CPU-minutes, beyond the CI target.
      - breaks the CI time
      - 60 s a frame in the co-simulated frame bench and 30 s elsewhere, every bench timed at every corner.
+       The sequencer gives the tune loop its clock divided by four, so no 100 MHz edge is left in the
+       channel netlist, and the DAC sweep runs in Gray order without gmin stepping.
      - CI wall time; bench times in the README

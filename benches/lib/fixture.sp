@@ -39,10 +39,6 @@ xsar out sample 0 sar_load
 * ngspice falls back to a transient operating point; at slow_cold it still does.
 .nodeset v(det)=0.62 v(xdut.csa_out)=0.62
 
-* The reference's HBT stalls the operating point and the first time steps at the default current tolerance
-* of 1 pA (at slow_cold, and in some mismatch samples at typical), so the channel benches take 10 pA.
-.option abstol=1e-11
-
 * SEQUENCER OUTPUT STAGES
 * The deck drives NAME_q from the co-simulated sequencer (benches/lib/sequencer.sp) or from the phase
 * sources that build/rtl/phases.sp holds. Each output stage is about 500 Ohm.

@@ -11,6 +11,7 @@ asequencer [clk_d reset_d test_d] [q8_b q7_b q6 q5 q4 q3 q2 q1 q0] sequencer_mod
 arst_restore q8_b q8 rst_restore
 afsh_restore q7_b q7 rst_restore
 * With the plate short held at the operating point, gmin stepping fails under co-simulation and source stepping
-* converges only from the summing node's and the output's rest level.
+* converges only from the summing node's and the output's rest level, at a current tolerance of 10 pA.
 .nodeset v(xdut.xfcf.x)=0.5 v(out)=0.5
+.option abstol=1e-11
 alogic_out [q8 q7 q6 q5 q4 q3 q2 q1 q0] [rst_q fsh_q fpre_q s0_q pha_q phb_q inj_q sar_q tclk_q] logic_out
