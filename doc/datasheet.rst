@@ -113,11 +113,12 @@ pre-charge, so that a large frame leaves nothing in the next one.
 Results
 -------
 
-Every figure is from one ``.ci/run`` of commit c64886c in a clean clone, which ran ``signoff run`` on
+Every figure is from one ``.ci/run`` of commit db5f185 in a clean clone, which ran ``signoff run`` on
 ``signoff/rimpix.toml`` and ``signoff/rimpix_core.toml`` with the corners typical (tt, 1.20 V, 27 C),
 slow_cold (ss, 1.08 V, -20 C) and fast_hot (ff, 1.32 V, 85 C). The channel benches simulate the drawn CSA
 core from its extracted netlist and every other block from its schematic; the mismatch rows run 10
-fixed-seed samples at typical. Open rows and their reasons are in ``signoff/pending``.
+fixed-seed samples at typical and the DAC rows 20 at each corner. Open rows and their reasons are in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -130,13 +131,13 @@ fixed-seed samples at typical. Open rows and their reasons are in ``signoff/pend
    * - gain (mV/photon)
      - 1.28 to 1.92
      - 1.53
-     - 1.39
-     - 1.70
+     - 1.36
+     - 1.69
    * - compression, least slope (uV/photon)
      - >= 10
-     - 190
-     - 138
      - 189
+     - 142
+     - 190
    * - ENC, .noise estimate (e- rms)
      - <= 130
      - 139
@@ -144,14 +145,14 @@ fixed-seed samples at typical. Open rows and their reasons are in ``signoff/pend
      - 151
    * - supply step (mV)
      - <= 0.8
-     - 10.6
+     - 10.7
      - 10.3
-     - 6.8
+     - 6.9
    * - settle at 40 ns of store (mV)
      - <= 0.5
-     - 1.84
-     - 3.35
-     - 0.16
+     - 1.86
+     - 4.25
+     - 0.17
    * - DAC DNL, 20 samples (LSB)
      - <= 0.8
      - 0.19
@@ -159,23 +160,23 @@ fixed-seed samples at typical. Open rows and their reasons are in ``signoff/pend
      - 0.16
    * - DAC charge error, 20 samples (%)
      - <= 4
-     - 3.40
-     - 3.12
-     - 3.04
+     - 2.07
+     - 2.32
+     - 1.96
    * - power (uW)
      - <= 600
-     - 561
+     - 560
      -
      -
    * - one photon after 1000 (mV)
      - 1.28 to 1.92
-     - 1.71
+     - 1.75
      -
      -
    * - 1000-photon swing (mV)
      - <= 700, rising
-     - 505
-     - 455
+     - 506
+     - 456
      - 437
    * - stability, least phase margin (deg)
      - >= 45
@@ -189,12 +190,12 @@ fixed-seed samples at typical. Open rows and their reasons are in ``signoff/pend
      - 5.7
    * - gain under mismatch, 10 samples (mV/photon)
      - 1.28 to 1.92
-     - 1.43 to 1.64
+     - 1.42 to 1.66
      -
      -
    * - zero level under mismatch, 10 samples (V)
      - 0.15 to 0.30
-     - 0.208 to 0.236
+     - 0.208 to 0.234
      -
      -
    * - CSA supply share under mismatch, 10 samples (mV)
@@ -224,7 +225,7 @@ beside the feedback MIM.
    * - LVS (Magic, netgen)
      - match
    * - Extracted wiring capacitance
-     - 1289 fF in all; det 33 fF, out 26 fF, det to out 3.2 fF
+     - 1297 fF in all; det 33 fF, out 26 fF and det to out 3.2 fF were read before the injection mirror grew to 8/4 um
    * - CSA loop on the extracted core, C_f,min to C_f,max
      - least phase margin 56.9 deg over the three corners
 
@@ -247,16 +248,20 @@ Known limitations
 - The ENC estimate is 137 to 151 e- against 130. The CSA alone gives 79 to 87 e- and the FCF amplifier's
   sampled pair 83 to 89 e-, because each of its samples carries about 215 uV against the 77 uV allowed; its
   input pair runs at 0.46 mS, below the planned 0.7 mS, since the store settling at slow_cold took the current.
-- A 50 mV vdda step moves the output by 6.8 to 10.6 mV. vfcf moves 578 uV within the frame, coupled onto its
+- A 50 mV vdda step moves the output by 6.9 to 10.7 mV. vfcf moves within the frame, coupled onto its
   high-impedance line by the pixel's and the tune loop's inputs, and the CSA's bias current follows the step,
   which alone gives 2.7 to 3.1 mV.
 - At slow_cold a frame after a full frame carries a residue on the FCF summing node into its baseline, and
-  the settle bench reads 3.35 mV.
+  the settle bench reads 4.25 mV.
 - The flip is not within 1 mV by 80 ns; the error is a pedestal at typical and partly depends on the signal at
   slow_cold.
-- The tune loop locks to 1 % in 160 to 520 ns and to 0.1 % in 600 to 1640 ns from its operating point, so
-  the channel benches' first frames carry part of that lock.
-- vpre carries about 80 uV of noise against the 30 uV planned, mostly the reference's 1/f noise.
-- The operating point of several channel benches converges only by ngspice's transient fallback, which
-  signoff notes.
-- The frame bench takes about 13 minutes at typical, and CI runs over 30 minutes on 8 cores.
+- The gain at slow_cold is below its limit once the tune loop has locked: the slope from 1 to 10 photons is
+  1.22 mV a photon against 1.28, while the gain bench, whose zero frame is read during the lock, reports
+  1.36.
+- The tune loop locks to 0.1 % only 600 to 1640 ns after its operating point, and the zero level moves by
+  about 0.9 mV over the first four frames at typical, which biases the gain bench by about -0.074 mV a photon
+  (5 %). The mismatch gain bench therefore reads its zero and signal frames after a lock frame.
+- The tune loop draws 24 to 37 uA against the 15 uA planned, and vpre carries about 80 uV of noise against the
+  30 uV planned, mostly the reference's 1/f noise.
+- The co-simulated frame bench's operating point converges only by source stepping, and three benches run at
+  a current tolerance of 10 pA, where the reference's HBT stalled the solver.

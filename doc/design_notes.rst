@@ -327,6 +327,13 @@ Channel and benches
   0.1 % within 240 to 600 ns on its block bench and held frames 1 to 6 within 0.05 mV of each other, but with
   it the channel's operating point failed in 4 of 10 mismatch samples at typical, so it was not taken. This
   stays open.
+- **The gain bench overstates the gain at slow_cold.** Its zero frame is read at 405 ns, while the tune loop
+  still moves (it locks to 0.1 % only after 1640 ns at slow_cold). In the clean-clone run of the present
+  design the slow_cold frames read 230.53, 234.34, 235.51, 239.06 and 245.34 mV for 0, 1, 2, 5 and 10
+  photons: the fit gives 1.36 mV a photon, but the slope from 1 to 10 photons is 1.22, below the 1.28 limit.
+  With the faster-locking tune loop the same slope was 1.28. The gain is not centred at slow_cold, where the
+  tune loop's lock sits 1.3 % high against the switched capacitor (0.95 at the other corners), and the
+  bench must read its frames after the lock. This is open.
 - **The first plate short kicked vfcf by 24 mV and vtune by 19 mV.** At the operating point the FCF amplifier
   was open loop on a floating summing node, and the first plate short swung it back through its input pair
   into the vfcf line, whose filter then took 1.5 us to recover. The sequencer now holds the plate short

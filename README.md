@@ -28,49 +28,56 @@ quiet 2.5 V supply vddh, so a step on the analog supply vdda reaches no switch g
 
 ## Results
 
-Every figure is from one `.ci/run` of commit c64886c in a clean clone, which ran `signoff run` on
+Every figure is from one `.ci/run` of commit db5f185 in a clean clone, which ran `signoff run` on
 `signoff/rimpix.toml` and `signoff/rimpix_core.toml` with the corners typical (tt, 1.20 V, 27 C), slow_cold
-(ss, 1.08 V, -20 C) and fast_hot (ff, 1.32 V, 85 C) in 36.6 minutes on 8 cores. The channel benches simulate
+(ss, 1.08 V, -20 C) and fast_hot (ff, 1.32 V, 85 C) in 18.9 minutes on 8 cores. The channel benches simulate
 the drawn CSA core from its extracted netlist and every other block from its schematic. The mismatch rows run
-10 fixed-seed samples at typical. Open rows and their reasons are in `signoff/pending`.
+10 fixed-seed samples at typical, the DAC rows 20 at each corner. Open rows and their reasons are in
+`signoff/pending`.
 
 | row | limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
-| gain (mV/photon) | 1.28 to 1.92 | 1.53 | 1.39 | 1.70 |
-| compression, least slope (uV/photon) | >= 10 | 190 | 138 | 189 |
+| gain (mV/photon) | 1.28 to 1.92 | 1.53 | 1.36 | 1.69 |
+| compression, least slope (uV/photon) | >= 10 | 189 | 142 | 190 |
 | ENC, .noise estimate (e- rms) | <= 130 | 139 | 137 | 151 |
-| supply step (mV) | <= 0.8 | 10.6 | 10.3 | 6.8 |
-| settle at 40 ns of store (mV) | <= 0.5 | 1.84 | 3.35 | 0.16 |
+| supply step (mV) | <= 0.8 | 10.7 | 10.3 | 6.9 |
+| settle at 40 ns of store (mV) | <= 0.5 | 1.86 | 4.25 | 0.17 |
 | DAC DNL, 20 samples (LSB) | <= 0.8 | 0.19 | 0.25 | 0.16 |
-| DAC charge error, 20 samples (%) | <= 4 | 3.40 | 3.12 | 3.04 |
-| power (uW) | <= 600 | 561 |  |  |
-| one photon after 1000 (mV) | 1.28 to 1.92 | 1.71 |  |  |
-| 1000-photon swing (mV) | <= 700, rising | 505 | 455 | 437 |
+| DAC charge error, 20 samples (%) | <= 4 | 2.07 | 2.32 | 1.96 |
+| power (uW) | <= 600 | 560 |  |  |
+| one photon after 1000 (mV) | 1.28 to 1.92 | 1.75 |  |  |
+| 1000-photon swing (mV) | <= 700, rising | 506 | 456 | 437 |
 | stability, least phase margin (deg) | >= 45 | 60.1 | 61.5 | 50.3 |
 | start-up (us) | <= 10 | 7.7 | 7.5 | 5.7 |
-| gain under mismatch, 10 samples (mV/photon) | 1.28 to 1.92 | 1.43 to 1.64 |  |  |
-| zero level under mismatch, 10 samples (V) | 0.15 to 0.30 | 0.208 to 0.236 |  |  |
+| gain under mismatch, 10 samples (mV/photon) | 1.28 to 1.92 | 1.42 to 1.66 |  |  |
+| zero level under mismatch, 10 samples (V) | 0.15 to 0.30 | 0.208 to 0.234 |  |  |
 | CSA supply share under mismatch, 10 samples (mV) | <= 0.8 | 3.09 |  |  |
 
 The drawn core passes DRC and LVS, and the CSA loop on its extracted netlist keeps at least 56.9 deg from
-C_f,min to C_f,max over the three corners (`rimpix_core`, SIGNOFF PASS). In the channel the pre-charge now
-puts p1 on vpre and p2 on the OTA output, so the output is a correlated double sample of the summing node
-and vpre (0.20 V) is the zero level. The ENC estimate comes from .noise runs: gated terms through R_in
-weighted by the two windows, and sampled terms at the end of the pre-charge and in store combined as the
-difference of the two samples.
+C_f,min to C_f,max over the three corners (`rimpix_core`, SIGNOFF PASS). In the channel the pre-charge puts
+p1 on vpre and p2 on the OTA output, so the output is a correlated double sample of the summing node and vpre
+(0.20 V) is the zero level. The ENC estimate comes from .noise runs: gated terms through R_in weighted by the
+two windows, and sampled terms at the end of the pre-charge and in store combined as the difference of the two
+samples.
 
 Three rows are still missed, each after three recorded attempts (`doc/design_notes.rst`):
 
 - ENC: the CSA alone gives 79 to 87 e- and the FCF amplifier's sampled pair 83 to 89 e-; the amplifier's input
   pair runs at 0.46 mS, below the planned 0.7 mS, because the store settling at slow_cold took its current.
-- Supply step: vfcf moves 578 uV within a frame, coupled onto its high-impedance line by the pixel's and the
-  tune loop's inputs, and the CSA's bias current follows the step (the CSA share alone is 2.7 to 3.1 mV).
+- Supply step: vfcf moves within a frame, coupled onto its high-impedance line by the pixel's and the tune
+  loop's inputs, and the CSA's bias current follows the step (the CSA share alone is 2.7 to 3.1 mV).
 - Settle at slow_cold: a frame after a full frame carries a residue on the FCF summing node into its
   baseline.
 
-CI took 36.6 minutes on 8 cores, over the 30 minutes aimed at; the channel benches cost 45 to 70 s of CPU a
-frame, where the plan allows 30 s (60 s in the co-simulated frame bench), and the tune loop is still about
-half of it.
+The gain bench reads its zero frame while the tune loop still locks (600 to 1640 ns from the operating point),
+which overstates the gain at slow_cold: there the slope from 1 to 10 photons is 1.22 mV a photon, below the
+1.28 limit, although the fit over the bench's frames passes. This is open (`doc/design_notes.rst`).
+
+CI took 18.9 minutes on 8 cores. Bench times in that run (eight runs sharing the cores, s, typical / slow_cold /
+fast_hot): supply 614 / 611 / 493, transfer 536 / 557 / 503, frame 308 / 369 / 321, gain 278 / 311 / 244,
+settle 250 / 253 / 182, startup 122 / 116 / 115, stability 70 / 73 / 66, noise 31 / 36 / 19, power 107; the
+DAC bench about 11 s a sample (60), mismatch_gain about 88 s a sample (10, three frames each), mismatch_supply
+about 16 s a sample (10).
 
 ![frame sequence at typical](doc/frame_typical.png)
 
