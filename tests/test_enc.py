@@ -1,4 +1,3 @@
-import importlib.util
 import math
 from pathlib import Path
 
@@ -87,8 +86,8 @@ def test_groups_need_the_whole_total():
         enc.group_spectra(parts, {"first": ["xa"]})
 
 
-def test_reads_the_case_spectra():
-    freq, spectra = enc.read_raw(CASES / "noise_run" / "noise_vpre.raw")
+def test_reads_the_case_spectra(noise_case):
+    freq, spectra = enc.read_raw(noise_case / "noise_vpre.raw")
     assert freq.size == 261 and freq[0] == pytest.approx(1e3)
     assert spectra["onoise_spectrum"][0] == pytest.approx((50e-9) ** 2 / (1 + 1e-4), rel=1e-9)
 
@@ -99,8 +98,8 @@ def test_missing_spectrum_raises(tmp_path):
 
 
 @pytest.mark.parametrize("damage", ["truncate", "text", "header"])
-def test_garbled_spectrum_raises(tmp_path, damage):
-    lines = (CASES / "noise_run" / "noise_vpre.raw").read_text().splitlines()
+def test_garbled_spectrum_raises(tmp_path, damage, noise_case):
+    lines = (noise_case / "noise_vpre.raw").read_text().splitlines()
     if damage == "truncate":
         lines = lines[:-40]
     elif damage == "text":
@@ -112,17 +111,8 @@ def test_garbled_spectrum_raises(tmp_path, damage):
         enc.read_raw(tmp_path / "noise_vpre.raw")
 
 
-def test_device_parts_are_not_counted_twice():
-    _, spectra = enc.read_raw(CASES / "noise_run" / "noise_front.raw")
+def test_device_parts_are_not_counted_twice(noise_case):
+    _, spectra = enc.read_raw(noise_case / "noise_front.raw")
     devices = enc.device_spectra(spectra)
     assert sorted(devices) == ["n.xcore.xamp.xm1.nsg13_lv_nmos", "n.xrin.xr1.nr1"]
 
-
-def test_noise_case_matches_its_generator(tmp_path, monkeypatch):
-    spec = importlib.util.spec_from_file_location("make_noise_run", CASES / "make_noise_run.py")
-    generator = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(generator)
-    monkeypatch.setattr(generator, "FOLDER", tmp_path)
-    generator.main()
-    for path in sorted((CASES / "noise_run").glob("*.raw")):
-        assert (tmp_path / path.name).read_text() == path.read_text(), path.name

@@ -220,8 +220,8 @@ def noise_figures(folder, capsys):
             (line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())}
 
 
-def test_noise_run_known_terms(capsys):
-    figures = noise_figures(CASES / "noise_run", capsys)
+def test_noise_run_known_terms(capsys, noise_case):
+    figures = noise_figures(noise_case, capsys)
     kt = 1.380649e-23 * 300.15
     electron = 1.602176634e-19
     # R_in of 15 kOhm behind 100 fF of CSA feedback, 50 ns windows: C_f sqrt(4kTR/T) / e
@@ -272,8 +272,8 @@ def roll_off_amplifier_run(folder, corner):
     path.write_text("\n".join(lines[:start] + out) + "\n")
 
 
-def test_noise_amplifier_term_follows_the_summing_node(tmp_path, capsys):
-    shutil.copytree(CASES / "noise_run", tmp_path / "case")
+def test_noise_amplifier_term_follows_the_summing_node(tmp_path, capsys, noise_case):
+    shutil.copytree(noise_case, tmp_path / "case")
     flat = noise_figures(tmp_path / "case", capsys)
     roll_off_amplifier_run(tmp_path / "case", 8e6)
     rolled = noise_figures(tmp_path / "case", capsys)
@@ -329,28 +329,28 @@ def test_startup_needs_every_case_and_its_ramp(tmp_path):
 
 
 @pytest.mark.parametrize("run", ["front", "amplifier", "precharge", "store", "vpre"])
-def test_noise_needs_every_spectrum(tmp_path, run):
-    shutil.copytree(CASES / "noise_run", tmp_path / "case")
+def test_noise_needs_every_spectrum(tmp_path, run, noise_case):
+    shutil.copytree(noise_case, tmp_path / "case")
     (tmp_path / "case" / f"noise_{run}.raw").unlink()
     assert post.main(["noise", str(tmp_path / "case")]) == 1
 
 
-def test_noise_refuses_a_garbled_spectrum(tmp_path):
-    shutil.copytree(CASES / "noise_run", tmp_path / "case")
+def test_noise_refuses_a_garbled_spectrum(tmp_path, noise_case):
+    shutil.copytree(noise_case, tmp_path / "case")
     path = tmp_path / "case" / "noise_store.raw"
     path.write_text(path.read_text().replace("No. Points: 261", "No. Points: 262"))
     assert post.main(["noise", str(tmp_path / "case")]) == 1
 
 
-def test_noise_needs_the_lower_limits(tmp_path):
-    shutil.copytree(CASES / "noise_run", tmp_path / "case")
+def test_noise_needs_the_lower_limits(tmp_path, noise_case):
+    shutil.copytree(noise_case, tmp_path / "case")
     log = tmp_path / "case" / "run.log"
     log.write_text(log.read_text().replace("f_low_pair_hz = 1e3\n", ""))
     assert post.main(["noise", str(tmp_path / "case")]) == 1
 
 
-def test_noise_refuses_a_held_reference_off_vcsa(tmp_path):
-    shutil.copytree(CASES / "noise_run", tmp_path / "case")
+def test_noise_refuses_a_held_reference_off_vcsa(tmp_path, noise_case):
+    shutil.copytree(noise_case, tmp_path / "case")
     log = tmp_path / "case" / "run.log"
     log.write_text(log.read_text().replace("held_reference_offset_mv = -0.1", "held_reference_offset_mv = -30"))
     assert post.main(["noise", str(tmp_path / "case")]) == 1

@@ -1,11 +1,12 @@
-"""Writes the synthetic noise case in tests/cases/noise_run: ngspice ASCII rawfiles of white and one-pole
-spectra whose ENC terms have closed forms. Run from the project root: python3 tests/cases/make_noise_run.py"""
+"""Writes the synthetic noise case, ngspice ASCII rawfiles of white and one-pole spectra whose ENC terms have
+closed forms, into a folder. The tests build it in a temporary folder beside tests/cases/noise_run/run.log:
+python3 tests/cases/make_noise_run.py FOLDER"""
 
+import sys
 from pathlib import Path
 
 import numpy as np
 
-FOLDER = Path(__file__).parent / "noise_run"
 FREQUENCIES = np.logspace(3, 9.5, 261)  # 40 points a decade
 THERMAL_RIN = 1.1050714596e-24  # 4kT/R of 15 kOhm at 27 C, A^2/Hz
 
@@ -62,11 +63,12 @@ def rawfile(sources, input_name):
     return "\n".join(lines) + "\n"
 
 
-def main():
-    FOLDER.mkdir(exist_ok=True)
+def main(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     for name, (input_name, sources) in RUNS.items():
-        (FOLDER / f"noise_{name}.raw").write_text(rawfile(sources, input_name))
+        (folder / f"noise_{name}.raw").write_text(rawfile(sources, input_name))
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv[1])
