@@ -131,7 +131,7 @@ fixed-seed samples at typical and the DAC rows 20 at each corner. Open rows and 
    * - gain (mV/photon)
      - 1.28 to 1.92
      - 1.53
-     - 1.36
+     - 1.22 after lock, fails (1.36 read during the lock)
      - 1.69
    * - compression, least slope (uV/photon)
      - >= 10

@@ -37,7 +37,7 @@ the drawn CSA core from its extracted netlist and every other block from its sch
 
 | row | limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
-| gain (mV/photon) | 1.28 to 1.92 | 1.53 | 1.36 | 1.69 |
+| gain (mV/photon) | 1.28 to 1.92 | 1.53 | 1.22 after lock, fails (1.36 read during the lock) | 1.69 |
 | compression, least slope (uV/photon) | >= 10 | 189 | 142 | 190 |
 | ENC, .noise estimate (e- rms) | <= 130 | 139 | 137 | 151 |
 | supply step (mV) | <= 0.8 | 10.7 | 10.3 | 6.9 |
@@ -70,8 +70,8 @@ Three rows are still missed, each after three recorded attempts (`doc/design_not
   baseline.
 
 The gain bench reads its zero frame while the tune loop still locks (600 to 1640 ns from the operating point),
-which overstates the gain at slow_cold: there the slope from 1 to 10 photons is 1.22 mV a photon, below the
-1.28 limit, although the fit over the bench's frames passes. This is open (`doc/design_notes.rst`).
+so its fit overstates the gain at slow_cold. The after-lock figure in the table is the slope from 1 to 10
+photons of the same run, and the row is open (`doc/design_notes.rst`).
 
 CI took 18.9 minutes on 8 cores. Bench times in that run (eight runs sharing the cores, s, typical / slow_cold /
 fast_hot): supply 614 / 611 / 493, transfer 536 / 557 / 503, frame 308 / 369 / 321, gain 278 / 311 / 244,
