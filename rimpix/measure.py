@@ -43,6 +43,25 @@ def least_squares_slope(x, y):
     return float(np.polyfit(x, y, 1)[0])
 
 
+def referred_signals(photons, output):
+    """Each photon frame's output less the empty-frame level at its place, interpolated linearly between
+    the nearest empty frames before and after it, so that a slow drift of the zero level cancels."""
+    photons, output = _pair(photons, output, "photons", "output", 3)
+    empty = np.flatnonzero(photons == 0)
+    signals = []
+    for index in np.flatnonzero(photons != 0):
+        before = empty[empty < index]
+        after = empty[empty > index]
+        if before.size == 0 or after.size == 0:
+            raise MeasureError(f"frame {index} has no empty frame on each side")
+        first, last = before[-1], after[0]
+        zero = output[first] + (output[last] - output[first]) * (index - first) / (last - first)
+        signals.append(output[index] - zero)
+    if not signals:
+        raise MeasureError("no frame carries photons")
+    return photons[photons != 0], np.array(signals)
+
+
 def least_slope(photons, output):
     """Least finite-difference slope between neighbouring points, sorted by photon count."""
     photons, output = _pair(photons, output, "photons", "output", 2)

@@ -105,10 +105,18 @@ def read_columns(path, columns):
 # FIGURES
 
 def gain(values, folder):
+    """Slope over the photon frames, each referred to the empty frames around it, and the largest step of
+    the zero level between neighbouring empty frames."""
     photons = series(values, "photons")
     output = series(values, "out", photons.size)
-    slope = measure.least_squares_slope(photons, output)
-    return {"mv_per_photon": 1e3 * slope}
+    if np.any(np.abs(output) > 10.0):
+        raise MeasureError("a frame was not read")
+    counts, signals = measure.referred_signals(photons, output)
+    zeros = output[photons == 0]
+    return {
+        "mv_per_photon": 1e3 * measure.least_squares_slope(counts, signals),
+        "zero_step_mv": 1e3 * float(np.max(np.abs(np.diff(zeros)))),
+    }
 
 
 def transfer(values, folder):

@@ -26,6 +26,26 @@ def test_slope_refuses_bad_input(x, y):
         measure.least_squares_slope(x, y)
 
 
+def test_referred_signals_take_out_a_drift():
+    photons = [0, 1, 2, 0, 5, 10, 0]
+    output = [0.2 - 0.5e-3 * k + 1.6e-3 * n for k, n in enumerate(photons)]
+    counts, signals = measure.referred_signals(photons, output)
+    assert list(counts) == [1, 2, 5, 10]
+    assert signals == pytest.approx([1.6e-3, 3.2e-3, 8e-3, 16e-3], abs=1e-12)
+
+
+def test_referred_signals_keep_a_falling_output_negative():
+    counts, signals = measure.referred_signals([0, 3, 0], [0.5, 0.2, 0.7])
+    assert list(counts) == [3]
+    assert signals == pytest.approx([-0.4])
+
+
+@pytest.mark.parametrize("photons", [[1, 0, 2], [0, 1, 2], [0, 0, 0], [0, 1]])
+def test_referred_signals_need_empty_frames_around_each_photon_frame(photons):
+    with pytest.raises(MeasureError):
+        measure.referred_signals(photons, [0.2] * len(photons))
+
+
 def test_least_slope_finds_flat_top_in_either_order():
     photons = [0, 100, 500, 990, 1000]
     output = [0.0, 0.1, 0.3, 0.5, 0.5001]

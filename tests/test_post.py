@@ -17,8 +17,28 @@ def printed_figures(capsys):
 
 
 def test_gain_run_gives_known_slope(capsys):
+    # the zero level of the case drifts by 0.1 mV a frame, which the empty frames around each photon frame take out
     assert post.main(["gain", str(CASES / "gain_run")]) == 0
-    assert capsys.readouterr().out.strip() == "mv_per_photon = 1.6"
+    figures = printed_figures(capsys)
+    assert figures["mv_per_photon"] == pytest.approx(1.6, rel=1e-6)
+    assert figures["zero_step_mv"] == pytest.approx(0.3, rel=1e-6)
+
+
+@pytest.mark.parametrize("zeros", [(0.2, 0.2003, 0.1998), (0.1998, 0.2003, 0.2)])
+def test_gain_zero_step_is_the_largest_in_either_order(tmp_path, capsys, zeros):
+    levels = [zeros[0], 0.2016 + zeros[0] - 0.2, zeros[1], 0.2160 + zeros[1] - 0.2, zeros[2]]
+    photons = [0, 1, 0, 10, 0]
+    text = "".join(f"photons{k} = {n}\nout{k} = {level}\n" for k, (n, level) in enumerate(zip(photons, levels)))
+    (tmp_path / "run.log").write_text(text)
+    assert post.main(["gain", str(tmp_path)]) == 0
+    assert printed_figures(capsys)["zero_step_mv"] == pytest.approx(0.5, rel=1e-6)
+
+
+def test_gain_refuses_an_unread_frame(tmp_path):
+    text = (CASES / "gain_run" / "run.log").read_text().replace("out4 = 0.208400", "out4 = 1e+30")
+    assert "out4 = 1e+30" in text
+    (tmp_path / "run.log").write_text(text)
+    assert post.main(["gain", str(tmp_path)]) == 1
 
 
 def test_garbled_value_fails():
