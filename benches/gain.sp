@@ -1,7 +1,7 @@
 rimpix gain: 1, 2, 5 and 10 photons after the tune lock, each against the empty frames around it
-* Frames 0 to 3 let the tune loop lock from its operating point and are not read. By frame 4 the gain of a
-* 10-photon frame is within 0.5 % of its value after 14 frames at typical and slow_cold. Frames 4 to 10
-* carry 0, 1, 2, 0, 5, 10 and 0 photons.
+* Frames 0 to 3 let the tune loop lock from its operating point and are not read. From frame 3 on, the gain
+* of a 10-photon frame was within 0.7 % of its value in frame 11 or 13 at typical and slow_cold. Frames 4 to
+* 10 carry 0, 1, 2, 0, 5, 10 and 0 photons.
 .param code=0
 .param frame=200n start=10n photon=0.1335f
 .param iph={photon/5n}

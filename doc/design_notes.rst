@@ -327,13 +327,20 @@ Channel and benches
   0.1 % within 240 to 600 ns on its block bench and held frames 1 to 6 within 0.05 mV of each other, but with
   it the channel's operating point failed in 4 of 10 mismatch samples at typical, so it was not taken. This
   stays open.
-- **The gain bench overstates the gain at slow_cold.** Its zero frame is read at 405 ns, while the tune loop
-  still moves (it locks to 0.1 % only after 1640 ns at slow_cold). In the clean-clone run of the present
-  design the slow_cold frames read 230.53, 234.34, 235.51, 239.06 and 245.34 mV for 0, 1, 2, 5 and 10
-  photons: the fit gives 1.36 mV a photon, but the slope from 1 to 10 photons is 1.22, below the 1.28 limit.
-  With the faster-locking tune loop the same slope was 1.28. The gain is not centred at slow_cold, where the
-  tune loop's lock sits 1.3 % high against the switched capacitor (0.95 at the other corners), and the
-  bench must read its frames after the lock. This is open.
+- **The gain bench overstated the gain at slow_cold.** It read its zero frame at 405 ns, while the tune loop
+  still moved (it locks to 0.1 % only after 1640 ns at slow_cold), and fitted one line through that zero and
+  the photon frames: 1.36 mV a photon, where the slope from 1 to 10 photons of the same run was 1.22. In a
+  run of 15 frames with 10 photons in every other frame, each referred to the empty frames beside it, the
+  gain of frames 3 to 5 was within 0.7 % of the last photon frame (13 at typical, 11 at slow_cold, where the
+  run stopped on the reference's HBT), while frame 1 read 17 % high at typical and 20 % low at slow_cold. The bench now lets frames 0 to 3 lock, then reads 0, 1, 2, 0, 5, 10 and
+  0 photons and refers each photon frame to the empty frames around it. It reads 1.61, 1.27 and 1.69 mV a
+  photon at typical, slow_cold and fast_hot (signoff sim, extracted core), so the gain at slow_cold is open.
+  Its 11 frames take 320 to 390 s at one corner with three runs sharing the machine.
+- **The channel missed its gain by far at 1.08 V and 85 C.** No locked corner crosses the low supply with the
+  high temperature. The new row ``gain_low_supply_hot`` runs the gain bench there with each process: 0.95,
+  0.74 and 1.08 mV a photon with tt, ss and ff. A 10-photon step of the CSA output reaches 12 to 13 mV, but
+  only 58 to 60 % of it on average over the signal window, against 92 % at typical, because the folding
+  sources have 0.09 V across them.
 - **The first plate short kicked vfcf by 24 mV and vtune by 19 mV.** At the operating point the FCF amplifier
   was open loop on a floating summing node, and the first plate short swung it back through its input pair
   into the vfcf line, whose filter then took 1.5 us to recover. The sequencer now holds the plate short
