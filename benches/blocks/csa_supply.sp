@@ -12,15 +12,15 @@ xrcsa vcsa_src vcsa 0 rppd w=1u l=4u
 xrdump vcsa_src vdump 0 rppd w=1u l=4u
 vfcf vfcf 0 0.5
 
-* BIAS STAND-IN
-* The bias stand-in runs from its own source, as the periphery's bias rejects
-* vdda. The injection diode shares vdda with the core, as in the periphery.
-* rppd into a PMOS diode, mirrored 1:1 into ib. The length follows the corner
-* so that ib is 6.6, 9.8 and 14.6 uA at slow_cold, typical and fast_hot, the
-* spread of the constant-gm core.
-xrbias bias_diode 0 0 rppd w=0.5u l={vdd < 1.1 ? 133u : (vdd > 1.3 ? 112u : 124u)}
-xmbias_diode bias_diode bias_diode vfix vfix sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmbias_out ib bias_diode vfix vfix sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* BIAS
+* ib comes from the bias block, whose constant-gm current rises with
+* temperature (9.8 uA at typical, 11.4 uA at 1.08 V and 85 C). The block runs
+* from its own source, as the periphery's bias rejects vdda. Its other
+* current outputs sink into diodes.
+xbias bias_vcsa bias_vfcf bias_vpre bias_vdump ib ib_fcf ib_tune ib_dac vfix 0 bias
+xlfcf ib_fcf ib_fcf 0 0 sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xltune ib_tune ib_tune 0 0 sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xldac ib_dac ib_dac 0 0 sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * INJECTION DIODE STAND-IN
 xminj1 vinj vinj vdda vdda sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
