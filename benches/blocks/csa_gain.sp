@@ -59,6 +59,7 @@ let photons[2] = 2
 let photons[3] = 5
 let photons[4] = 10
 let signal = vector(5)
+let window = vector(5)
 let k = 0
 while k < 5
   let n = photons[k]
@@ -67,7 +68,9 @@ while k < 5
   tran 0.05n 200n 0 0.1n
   meas tran rest find v(out) at=69n
   meas tran late find v(out) at=195n
+  meas tran inwindow avg v(out) from=80n to=130n
   let signal[k] = rest - late
+  let window[k] = rest - inwindow
   if k = 0
     meas tran out30 find v(out) at=30n
     meas tran out50 find v(out) at=50n
@@ -95,5 +98,12 @@ let sy = mean(signal)
 let slope = mean((photons - sx)*(signal - sy))/mean((photons - sx)*(photons - sx))
 let gain_mv = 1000*slope
 echo "gain_mv_per_photon = $&gain_mv"
+
+* Gain as the FCF's signal window (80 to 130 ns) averages it, which a slow loop
+* leaves short of the settled gain above.
+let wy = mean(window)
+let window_slope = mean((photons - sx)*(window - wy))/mean((photons - sx)*(photons - sx))
+let window_gain_mv = 1000*window_slope
+echo "window_gain_mv_per_photon = $&window_gain_mv"
 .endc
 .end
