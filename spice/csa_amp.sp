@@ -15,21 +15,27 @@ xmb3 vabn pb b3s vdda sg13_lv_pmos w=3.4u l=1u ng=1 ad=1.156p as=1.156p pd=7.48u
 xrb3 vdda b3s vdda rppd w=0.5u l=59u
 xmb4 vcn pb b4s vdda sg13_lv_pmos w=3.4u l=1u ng=1 ad=1.156p as=1.156p pd=7.48u ps=7.48u
 xrb4 vdda b4s vdda rppd w=0.5u l=59u
-xmb5 vcps pb b5s vdda sg13_lv_pmos w=3.4u l=1u ng=1 ad=1.156p as=1.156p pd=7.48u ps=7.48u
-xrb5 vdda b5s vdda rppd w=0.5u l=59u
-xmb5c vcp vabp vcps vdda sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 xmb6 vcb pb b6s vdda sg13_lv_pmos w=3.4u l=1u ng=1 ad=1.156p as=1.156p pd=7.48u ps=7.48u
 xrb6 vdda b6s vdda rppd w=0.5u l=59u
 xmcb vcb vcb vcbm vssa sg13_lv_nmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; density of xmb1c
 xmcbm vcbm vcbm vssa vssa sg13_lv_nmos w=3.2u l=2u ng=1 ad=1.088p as=1.088p pd=7.08u ps=7.08u  ; density of xmb0
 
 * CASCODE GATES
-* The PMOS cascode gate is a resistor drop from ground, not a diode from vdda,
-* so the folding nodes under the input pair move little when vdda steps. Its
-* level follows ib (low when cold, high when hot), which keeps the degenerated
-* folding sources and the cascodes saturated from 1.08 V to 1.32 V.
-xrcp vcp vssa vssa rppd w=0.5u l=385u  ; 0.51 V at 2.7 uA, shares the headroom of fast_hot between the folding source and its cascode
-xccp vcp vssa cap_cmim w=15u l=15u
+* A PMOS cascode gate made from ground alone cannot serve both ends of the
+* supply: the folding source's top and the class-AB gate under the cascode both
+* follow vdda, and at ff and 85 C the 0.36 V between them leaves no one
+* folding-node level that keeps the source and the cascode saturated at 1.08 V
+* and at 1.32 V. The gate is therefore a replica of the folding branch from
+* vdda (xrgs drops what xrs1 drops, xrga sets the source's share, xmgc copies
+* the cascode's gate-source voltage), filtered at 1.4 us so that within a frame
+* it stays on xccp against ground and the folding nodes move less with a vdda
+* step than with the former resistor drop.
+xmbg vcpg ib vssa vssa sg13_lv_nmos w=12.8u l=8u ng=1 ad=4.352p as=4.352p pd=26.28u ps=26.28u  ; 4 uA; at L 8u its ratio to ib falls by a fifth when fast and hot, where the stack is shortest
+xrgs vdda vgs vdda rppd w=0.5u l=36.7u  ; xrs1's drop at 4 uA
+xrga vgs vga vdda rhigh w=0.5u l=19.1u  ; 0.25 V at typical, 0.18 V at fast_hot; rhigh's negative temperature coefficient flattens it against ib
+xmgc vcpg vcpg vga vga sg13_lv_pmos w=14.4u l=0.5u ng=2 ad=2.448p as=4.896p pd=0.68u ps=15.36u  ; gm/ID 22, the density of xmpc1
+xrgf vcpg vcp vssa rhigh w=0.5u l=515u  ; 1.4 MOhm
+xccp vcp vssa cap_cmim w=26u l=26u  ; 1 pF, also against the drain overlap of xmpc2, whose drain follows vdda
 xmcn vcn vcn vssa vssa sg13_lv_nmos w=0.5u l=1.3u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; 0.45 V, low enough for xmnc2 at fast_hot
 xccn vcn vssa cap_cmim w=10u l=10u
 * The input cascode gate is a replica of the cascode over a resistor drop. The

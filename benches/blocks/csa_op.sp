@@ -39,7 +39,7 @@ set num_threads=1
 op
 let ib_ua = 1e6*i(vib)
 echo "ib_ua = $&ib_ua"
-foreach node f1 f2 s1 s2 vcp vcn vck c1 c2 tail xp xn d1
+foreach node f1 f2 s1 s2 pb vcp vcpg vga vcn vck c1 c2 tail xp xn d1
   let level = v(xcore.xamp.$node)
   echo "{$node}_v = $&level"
 end
@@ -47,7 +47,7 @@ echo "out_v = $&v(out)"
 
 * Drain-source voltage and its margin over the model's saturation voltage
 * (vdss), both with the sign of the device, so a negative margin is triode.
-foreach device xmp1 xmp2 xmpc1 xmpc2
+foreach device xmp1 xmp2 xmpc1 xmpc2 xmgc
   let vds = @n.xcore.xamp.{$device}.nsg13_lv_pmos[vds]
   let margin = vds - @n.xcore.xamp.{$device}.nsg13_lv_pmos[vdss]
   let ids_ua = 1e6*@n.xcore.xamp.{$device}.nsg13_lv_pmos[ids]
@@ -55,7 +55,7 @@ foreach device xmp1 xmp2 xmpc1 xmpc2
   echo "{$device}_margin_v = $&margin"
   echo "{$device}_ids_ua = $&ids_ua"
 end
-foreach device xmk1 xmk2 xmnc1 xmnc2 xmt xm1 xm2 xmn1 xmn2 xmon
+foreach device xmk1 xmk2 xmnc1 xmnc2 xmt xm1 xm2 xmn1 xmn2 xmon xmbg
   let vds = @n.xcore.xamp.{$device}.nsg13_lv_nmos[vds]
   let margin = vds - @n.xcore.xamp.{$device}.nsg13_lv_nmos[vdss]
   let ids_ua = 1e6*@n.xcore.xamp.{$device}.nsg13_lv_nmos[ids]
