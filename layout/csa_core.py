@@ -209,12 +209,12 @@ def mos(library, name, model, nets, w, l, ng):
     return device
 
 
-# RPPD AS SERIES SEGMENTS
+# POLY RESISTORS AS SERIES SEGMENTS
 
-def resistor(library, name, nets, w, l):
+def resistor(library, name, model, nets, w, l):
     count = 2 * math.ceil(l / MAX_SEGMENT / 2)
     length = round(l / count, 2)
-    segment = pcell(library, "rppd", w=f"{w:g}u", l=f"{length:g}u")
+    segment = pcell(library, model, w=f"{w:g}u", l=f"{length:g}u")
     device, pitch = Device(name), w + 1.0
     for n in range(count):
         device.cell.add(gdstk.Reference(segment, (n * pitch, 0)))
@@ -268,8 +268,8 @@ def build(devices, library, name, split=False, levels=None):
             nets = [nets[3]] * 4
             w, ng = w / ng, 1
         return mos(library, name, model, nets, w, l, ng)
-    if model == "rppd":
-        return resistor(library, name, nets, microns(params["w"]), microns(params["l"]))
+    if model in ("rppd", "rhigh"):
+        return resistor(library, name, model, nets, microns(params["w"]), microns(params["l"]))
     if model == "cap_cmim":
         return capacitor(library, name, nets, microns(params["w"]), microns(params["l"]), levels)
     raise SystemExit(f"{name}: no drawing for {model}")
@@ -287,8 +287,8 @@ ROWS = [
      "xamp.xm2.a", "xamp.xm2.b", "xamp.xm1.b", "xamp.xm2.dummy", "xinject.xmin", "xinject.xmdump", "xchold", "xmhold"],
     ["xamp.xrs1", "xamp.xmp1", "xamp.xmcl1", "xamp.xmcl2", "xamp.xmp2", "xamp.xrs2", "xamp.xmt"],
     ["xamp.xmb0", "xamp.xmb1", "xamp.xmb1c", "xamp.xmb2", "xamp.xmcb", "xamp.xmcbm", "xamp.xmcn", "xamp.xmkd",
-     "xinject.xmout", "xamp.xmpd", "xamp.xmb3", "xamp.xmb4", "xamp.xmb5", "xamp.xmb5c", "xamp.xmb6", "xamp.xmb7"],
-    ["xamp.xrpd", "xamp.xrb3", "xamp.xrb4", "xamp.xrb5", "xamp.xrb6", "xamp.xrb7", "xamp.xrcp", "xamp.xrk",
+     "xinject.xmout", "xamp.xmpd", "xamp.xmb3", "xamp.xmb4", "xamp.xmbg", "xamp.xmgc", "xamp.xmb6", "xamp.xmb7"],
+    ["xamp.xrpd", "xamp.xrb3", "xamp.xrb4", "xamp.xrgs", "xamp.xrga", "xamp.xrb6", "xamp.xrb7", "xamp.xrgf", "xamp.xrk",
      "xamp.xrckf"],
 ]
 
