@@ -83,6 +83,24 @@ CSA
   about 0.36 V at fast_hot, and the cascode's gate now sits 60 mV higher (0.51 V at typical), which splits it
   0.18 / 0.18 V. The lasting shift is now -0.30 mV at fast_hot and 3.0 mV at 1.08 V fast and hot, where
   0.3 V is all there is.
+- **Folding sources in triode at 1.08 V and 85 C.** The channel gain fell to 0.71 to 0.86 mV per photon
+  there. The block benches had fed ib from a stand-in set by the supply alone (6.6 uA at 1.08 V), while the
+  bias block gives 9.9 to 13.5 uA when hot, so they now take ib from the bias block. With it the cascode
+  gate, an I R drop from ground, rose to 0.57 to 0.65 V and left the folding sources 0.09 to 0.10 V with
+  every process. The cascodes' current fell from about 13 to 4 uA, the loop crossed over at 6 to 7.5 MHz
+  (5.3 to 6.3 MHz on the extracted core) and the CSA gain as the signal window averages it fell to 0.78 to
+  0.98 mV per photon, against 1.27 at typical. No level made from ground can mend it, because the source's
+  top and the class-AB gate under the cascode both follow vdda, and at ff and 85 C the 0.36 V between them
+  must serve the source and the cascode at 1.08 V and at 1.32 V with one folding-node level. The cascode
+  gate is now a replica of the folding branch from vdda (the source resistor's drop, the source's share on
+  rhigh and the cascode's gate-source voltage, fed by an L = 8 um copy of ib), filtered at 1.4 us onto 1 pF,
+  so within a frame it is still held against ground. On the block benches (schematic, bias block) the
+  sources keep 0.17 to 0.26 V at 1.08 V and 85 C, the window gain is 1.24 / 1.13 / 1.33 mV per photon at
+  tt / ss / ff, the crossover 20 / 17 / 21 MHz (18 / 16 / 19 MHz on the extracted core) and the recovery
+  within 0.02 mV. At the locked corners the folding nodes move 15 to 40 % less for a supply step, the lasting
+  output shift is up to 0.03 mV larger, noise and phase margins move by under 0.5 %, and the CSA draws
+  1.5 uA more. With ff devices and wcs resistors at 1.32 V the output-side cascode has 0.09 V (0.11 V
+  before), and that crossing's supply shift rose from 0.6 to 1.2 mV.
 
 FCF and drivers
 ---------------
@@ -356,8 +374,9 @@ capacitors, ff with wcs), all on the schematic.
 
 - CSA: the loop at C_f,max fell to 37 deg with ss devices and bcs capacitors, and the recovery bench read
   -0.81 mV there; the larger Miller capacitors mend both (46 deg, 0.10 mV), and the case keeps its two rows.
-  At 1.08 V, fast and hot, the folding cascode has under 0.1 V across it and the CSA output still moves
-  3.0 mV for a 50 mV step (listed, not mended).
+  At 1.08 V and 85 C the folding sources sat in triode until the cascode gate became a replica of the
+  folding branch (see the CSA entry); the three hot, low-supply crossings keep gain, crossover and margin
+  rows.
 - FCF amplifier: with ss devices and bcs passives its store and pre-charge loops keep 44.7 and 45.5 deg
   (listed); at 1.08 V, fast and hot, its gain falls to 24 to 32 dB and its loop slows to 5 to 7 ns (listed).
 - References: every crossing keeps vcsa, vfcf and vpre within 6 mV of their typical levels and vdump within
