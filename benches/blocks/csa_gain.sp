@@ -12,15 +12,15 @@ xrcsa vcsa_src vcsa 0 rppd w=1u l=4u
 xrdump vcsa_src vdump 0 rppd w=1u l=4u
 vfcf vfcf 0 0.5
 
-* BIAS STAND-IN
-* The bias stand-in runs from its own source, as the periphery's bias rejects
-* vdda. The injection diode shares vdda with the core, as in the periphery.
-* rppd into a PMOS diode, mirrored 1:1 into ib. The length follows the corner
-* so that ib is 6.6, 9.8 and 14.6 uA at slow_cold, typical and fast_hot, the
-* spread of the constant-gm core.
-xrbias bias_diode 0 0 rppd w=0.5u l={vdd < 1.1 ? 133u : (vdd > 1.3 ? 112u : 124u)}
-xmbias_diode bias_diode bias_diode vfix vfix sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmbias_out ib bias_diode vfix vfix sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* BIAS
+* ib comes from the bias block, whose constant-gm current rises with
+* temperature (9.8 uA at typical, 11.4 uA at 1.08 V and 85 C). The block runs
+* from its own source, as the periphery's bias rejects vdda. Its other
+* current outputs sink into diodes.
+xbias bias_vcsa bias_vfcf bias_vpre bias_vdump ib ib_fcf ib_tune ib_dac vfix 0 bias
+xlfcf ib_fcf ib_fcf 0 0 sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xltune ib_tune ib_tune 0 0 sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xldac ib_dac ib_dac 0 0 sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * INJECTION DIODE STAND-IN
 xminj1 vinj vinj vdda vdda sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
@@ -59,6 +59,7 @@ let photons[2] = 2
 let photons[3] = 5
 let photons[4] = 10
 let signal = vector(5)
+let window = vector(5)
 let k = 0
 while k < 5
   let n = photons[k]
@@ -67,7 +68,9 @@ while k < 5
   tran 0.05n 200n 0 0.1n
   meas tran rest find v(out) at=69n
   meas tran late find v(out) at=195n
+  meas tran inwindow avg v(out) from=80n to=130n
   let signal[k] = rest - late
+  let window[k] = rest - inwindow
   if k = 0
     meas tran out30 find v(out) at=30n
     meas tran out50 find v(out) at=50n
@@ -95,5 +98,12 @@ let sy = mean(signal)
 let slope = mean((photons - sx)*(signal - sy))/mean((photons - sx)*(photons - sx))
 let gain_mv = 1000*slope
 echo "gain_mv_per_photon = $&gain_mv"
+
+* Gain as the FCF's signal window (80 to 130 ns) averages it, which a slow loop
+* leaves short of the settled gain above.
+let wy = mean(window)
+let window_slope = mean((photons - sx)*(window - wy))/mean((photons - sx)*(photons - sx))
+let window_gain_mv = 1000*window_slope
+echo "window_gain_mv_per_photon = $&window_gain_mv"
 .endc
 .end
