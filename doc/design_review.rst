@@ -196,3 +196,9 @@ apart from the channel benches. The faults found are kept here with the same col
        The sequencer gives the tune loop its clock divided by four, so no 100 MHz edge is left in the
        channel netlist, and the DAC sweep runs in Gray order without gmin stepping.
      - CI wall time; bench times in the README
+   * - 20
+     - At 1.08 V and 85 C the ground-referenced cascode gate left the CSA's folding sources 0.09 V, and
+       the gain fell to 0.74 to 1.08 mV/photon.
+     - breaks gain
+     - Cascode gate from a filtered folding-branch replica.
+     - ``gain_low_supply_hot``, ``csa_op``
