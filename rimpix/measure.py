@@ -279,3 +279,15 @@ def charge_error_pct(codes, charges, trim_code=128, first_code=16):
         raise MeasureError(f"no code from {first_code} up")
     errors = charges[chosen] / (codes[chosen] * reference) - 1.0
     return float(100.0 * np.max(np.abs(errors)))
+
+
+def charge_errors_pct(codes, charges, trim_code=128):
+    """Signed charge error in percent at each code, after a one-point gain trim at trim_code."""
+    codes, charges = _pair(codes, charges, "codes", "charges", 2)
+    if np.any(charges <= 0):
+        raise MeasureError("a code gives no charge")
+    if trim_code not in codes:
+        raise MeasureError(f"code {trim_code} is missing")
+    reference = charges[np.nonzero(codes == trim_code)[0][0]] / trim_code
+    return 100.0 * (charges / (codes * reference) - 1.0)
+

@@ -223,6 +223,25 @@ def dac(values, folder):
     return figures
 
 
+def injection(values, folder):
+    """Charge into the CSA input at each code of a test frame, after the trim at code 128."""
+    codes = series(values, "code")
+    charges = series(values, "charge", codes.size)
+    offsets = series(values, "dump_above_det_mv", codes.size)
+    if np.any(codes != np.rint(codes)) or np.unique(codes).size != codes.size:
+        raise MeasureError("the codes must be whole numbers, each read once")
+    codes = codes.astype(int)
+    if np.any(codes < 16) or np.any(codes > 255):
+        raise MeasureError("a code lies outside 16 to 255")
+    errors = measure.charge_errors_pct(codes, charges)
+    figures = {f"error_{code}_pct": error for code, error in zip(codes, errors) if code != 128}
+    figures["charge_error_pct"] = float(np.max(np.abs(errors)))
+    figures["charge_128_fc"] = 1e15 * charges[codes == 128][0]
+    # dump line against the CSA input before the strobe, the largest in either direction
+    figures["dump_above_det_mv"] = float(offsets[np.argmax(np.abs(offsets))])
+    return figures
+
+
 def noise(values, folder):
     """ENC estimate from the noise bench's spectra, every term printed. Gated terms: the front end's current
     into the summing node, and the amplifier's and the vfcf line's noise on that node, driven through R_in.
@@ -303,6 +322,7 @@ FIGURES = {
     "stability": stability,
     "startup": startup,
     "dac": dac,
+    "injection": injection,
     "noise": noise,
 }
 

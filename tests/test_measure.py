@@ -270,6 +270,26 @@ def test_charge_error_needs_trim_code():
         measure.charge_error_pct([16, 255], [1.0, 2.0])
 
 
+def test_signed_charge_errors_after_trim():
+    # a charge lost at every code shows at the low codes with its sign
+    codes = np.array([16, 128, 255])
+    charges = 0.54e-15 * codes - 0.3e-15
+    errors = measure.charge_errors_pct(codes, charges)
+    reference = charges[1] / 128
+    assert errors == pytest.approx(100 * (charges / (codes * reference) - 1), rel=1e-9)
+    assert errors[0] == pytest.approx(-3.05, abs=0.01)
+    assert errors[1] == 0.0 and errors[2] > 0
+
+
+def test_signed_charge_errors_refuse_a_missing_trim_code_or_no_charge():
+    with pytest.raises(MeasureError):
+        measure.charge_errors_pct([16, 255], [1.0, 2.0])
+    with pytest.raises(MeasureError):
+        measure.charge_errors_pct([16, 128], [0.0, 2.0])
+    with pytest.raises(MeasureError):
+        measure.charge_errors_pct([16, 128], [1.0])
+
+
 def test_charge_from_current_interpolates_and_refuses_outside():
     charges = measure.charge_from_current([1e-6, 2e-6], [0.5e-6, 3e-6], [1e-14, 6e-14])
     assert charges == pytest.approx([2e-14, 4e-14])

@@ -234,6 +234,52 @@ def test_dac_needs_its_sweep(tmp_path):
     assert post.main(["dac", str(tmp_path)]) == 1
 
 
+def test_injection_run_known_answer(capsys):
+    # the case loses 0.3 fC at codes 16 and 128 and nothing at 255, on 0.54 fC a code
+    assert post.main(["injection", str(CASES / "injection_run")]) == 0
+    figures = printed_figures(capsys)
+    reference = (128 * 0.54 - 0.3) / 128
+    low = 100 * ((16 * 0.54 - 0.3) / (16 * reference) - 1)
+    high = 100 * (255 * 0.54 / (255 * reference) - 1)
+    assert figures["error_16_pct"] == pytest.approx(low, rel=1e-4)
+    assert figures["error_255_pct"] == pytest.approx(high, rel=1e-4)
+    assert figures["charge_error_pct"] == pytest.approx(-low, rel=1e-4)
+    assert figures["charge_128_fc"] == pytest.approx(68.82, rel=1e-6)
+    assert figures["dump_above_det_mv"] == pytest.approx(3.3)
+
+
+def injection_log(folder, charges, offsets):
+    codes = [16, 128, 255]
+    text = "".join(f"code{k} = {code}\ncharge{k} = {charge}\ndump_above_det_mv{k} = {offset}\n"
+                   for k, (code, charge, offset) in enumerate(zip(codes, charges, offsets)))
+    (folder / "run.log").write_text(text)
+
+
+@pytest.mark.parametrize("low, high", [(1.03, 0.95), (0.95, 1.03)])
+def test_injection_picks_the_worst_code_in_either_order(tmp_path, capsys, low, high):
+    injection_log(tmp_path, [16 * low * 1e-15, 128e-15, 255 * high * 1e-15], [1.0, -4.0, 2.0])
+    assert post.main(["injection", str(tmp_path)]) == 0
+    figures = printed_figures(capsys)
+    assert figures["charge_error_pct"] == pytest.approx(5.0, rel=1e-6)
+    assert figures["dump_above_det_mv"] == -4.0
+    injection_log(tmp_path, [16e-15, 128e-15, 255e-15], [-4.0, 1.0, 4.5])
+    assert post.main(["injection", str(tmp_path)]) == 0
+    assert printed_figures(capsys)["dump_above_det_mv"] == 4.5
+
+
+def test_injection_refuses_missing_or_garbled_values(tmp_path):
+    text = (CASES / "injection_run" / "run.log").read_text()
+    for broken in (text.replace("code1 = 128", "code1 = 100"),
+                   text.replace("charge2 = 1.377000E-13\n", ""),
+                   text.replace("charge0 = 8.340000E-15", "charge0 = 8.34 fC"),
+                   text.replace("charge0 = 8.340000E-15", "charge0 = -8.340000E-15"),
+                   text.replace("code2 = 255", "code2 = 128"),
+                   text.replace("code0 = 16", "code0 = 8")):
+        assert broken != text
+        (tmp_path / "run.log").write_text(broken)
+        assert post.main(["injection", str(tmp_path)]) == 1
+
+
 def noise_figures(folder, capsys):
     assert post.main(["noise", str(folder)]) == 0
     return {name: float(value) for name, value in
