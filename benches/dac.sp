@@ -1,7 +1,8 @@
 rimpix injection DAC: DC current at every code and charge through the pixel path
 * The steering switch delivers into a 0 V ammeter held at the CSA's rest level, which stands for the CSA's
-* virtual ground. The CSA itself is left out because it makes each operating point four times slower. Its
-* input moves by well under 1 mV for the largest strobe, so the steered current and charge are the same.
+* virtual ground. The CSA itself is left out because it makes each operating point four times slower. The
+* real input moves by about 50 mV during a strobe at code 128, and vdump comes from the bias block, so this
+* bench reads the DAC and the pixel path alone. The injection bench reads the charge at the CSA's input.
 * The pixel's mirror output and steering pair come from the core's schematic child, because the drawn core
 * is simulated whole.
 .include spice/inj_cell.sp
