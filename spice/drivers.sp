@@ -82,10 +82,14 @@ xrst rst rst_l rst_lb vdda vssa drivers_late_fall c=7u
 xhold1 rst hold_lb vdda vssa drivers_inv
 xhold2 hold_lb hold_l vdda vssa drivers_inv
 
-* The injection pair is make-before-break, both sides late to fall.
+* The injection pair breaks before it makes, by 0.2 to 0.6 ns over the corners. An overlap joins det
+* to vdump through both switches, and any difference between the two then moves charge that does not
+* scale with the code (1.8 ns of overlap cost 10 points at code 16 at typical). The shifters make about 1 ns
+* after they break, so the short late fall on vdda only trims that gap. The mirror's drain floats in it,
+* and its charge still reaches the side that makes.
 xinjn inj injn vdda vssa drivers_inv
-xinj inj inj_l inj_lb vdda vssa drivers_late_fall
-xinjb injn injb_l injb_lb vdda vssa drivers_late_fall
+xinj inj inj_l inj_lb vdda vssa drivers_late_fall c=3u
+xinjb injn injb_l injb_lb vdda vssa drivers_late_fall c=3u
 
 * LEVEL SHIFT
 xlrst rst_l rst_lb rst_h vddh vssa drivers_shift
