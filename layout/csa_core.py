@@ -284,10 +284,11 @@ ROWS = [
      "xamp.xmn1", "xamp.xmn2", "xamp.xmran", "xamp.xmron"],
     ["xamp.xmop", "xamp.xmabp", "xamp.xmpc2", "xamp.xmpc1", "xamp.xmrap", "xamp.xmrop", "xamp.xccp", "xamp.xccn"],
     ["xfeedback.xmrst", "xfeedback.xcf", "xfeedback.xmfb", "xamp.xmk1", "xamp.xmk2", "xamp.xm1.dummy", "xamp.xm1.a",
-     "xamp.xm2.a", "xamp.xm2.b", "xamp.xm1.b", "xamp.xm2.dummy", "xinject.xmin", "xinject.xmdump", "xchold", "xmhold"],
+     "xamp.xm2.a", "xamp.xm2.b", "xamp.xm1.b", "xamp.xm2.dummy", "xinject.xmin", "xinject.xmdump", "xinject.xmout",
+     "xchold", "xmhold"],
     ["xamp.xrs1", "xamp.xmp1", "xamp.xmcl1", "xamp.xmcl2", "xamp.xmp2", "xamp.xrs2", "xamp.xmt"],
     ["xamp.xmb0", "xamp.xmb1", "xamp.xmb1c", "xamp.xmb2", "xamp.xmcb", "xamp.xmcbm", "xamp.xmcn", "xamp.xmkd",
-     "xinject.xmout", "xamp.xmpd", "xamp.xmb3", "xamp.xmb4", "xamp.xmbg", "xamp.xmgc", "xamp.xmb6", "xamp.xmb7"],
+     "xamp.xmpd", "xamp.xmb3", "xamp.xmb4", "xamp.xmbg", "xamp.xmgc", "xamp.xmb6", "xamp.xmb7"],
     ["xamp.xrpd", "xamp.xrb3", "xamp.xrb4", "xamp.xrgs", "xamp.xrga", "xamp.xrb6", "xamp.xrb7", "xamp.xrgf", "xamp.xrk",
      "xamp.xrckf"],
 ]
@@ -324,10 +325,12 @@ def place(library, devices):
 
 
 # The input node has the ground track beside it, and the output is kept away from both inputs. The nodes of the
-# signal path get an empty track or spine on each side, which lowers their coupling to long neighbours.
-FIRST, LAST = ["det", "vssa", "ref"], ["out"]
+# signal path get an empty track or spine on each side, which lowers their coupling to long neighbours. The
+# injection mirror's drain takes the lowest free track, so that its stubs run short beside the stubs of the
+# steering gates, which swing to vddh.
+FIRST, LAST = ["det", "vssa", "ref", "xinject_drain"], ["out"]
 SIGNAL = {"det", "ref", "out", "xamp_f1", "xamp_f2", "xamp_xp", "xamp_xn", "xamp_c1", "xamp_c2", "xamp_tail",
-          "xamp_outz", "xamp_d1", "xamp_n1", "xamp_n2"}
+          "xamp_outz", "xamp_d1", "xamp_n1", "xamp_n2", "xinject_drain"}
 
 
 def order(net, x=0.0):
