@@ -30,7 +30,8 @@ vvirtual virtual 0 0.62
 xw_in virtual 0 cparasitic c=5f
 
 * SWITCH GATES
-* Edges of 0.2 ns on vddh through the drivers' output resistance, the pair made before break by 1 ns.
+* Edges of 0.2 ns on vddh through the drivers' output resistance, the pair broken before it makes by 0.4 ns
+* as the drivers do.
 vinj_source inj_source 0 pwl(0 {vddh} 1 {vddh})
 xr_inj inj_source inj_h 0 rppd w=1u l=1.8u
 vinjb_source injb_source 0 pwl(0 0 1 0)
@@ -71,8 +72,8 @@ set gate = "$&gate"
 * to half a point, so the whole run holds reltol = 1e-6, at which steps of 0.1 and 0.01 ns agree within
 * 0.03 %.
 option reltol=1e-6
-alter @vinj_source[pwl] = [ 0 0 5n 0 5.2n $gate 25n $gate 25.2n 0 ]
-alter @vinjb_source[pwl] = [ 0 $gate 6n $gate 6.2n 0 24n 0 24.2n $gate ]
+alter @vinj_source[pwl] = [ 0 0 5.6n 0 5.8n $gate 25n $gate 25.2n 0 ]
+alter @vinjb_source[pwl] = [ 0 $gate 5n $gate 5.2n 0 25.6n 0 25.8n $gate ]
 
 * CURVE
 set index = 0
