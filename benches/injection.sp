@@ -42,11 +42,12 @@ rtune vtune_source vtune 10k
 .nodeset v(det)=0.62 v(out)=0.62
 
 * PHASES
-* Reset, S0 and the strobe come from the sequencer's test-pin frame through 500 Ohm output stages. The
-* FCF's own phases stay low, because nothing here loads their drivers.
+* Reset and the strobe come from the sequencer's test-pin frame through 500 Ohm output stages. S0 is held
+* on, because its flip at 80 ns took a third of the run and moved the error at code 16 by only 0.2 points.
+* The FCF's own phases stay low, because nothing here loads their drivers.
 xr_rst rst_q rst 0 rppd w=1u l=1.8u
-xr_s0 s0_q s0 0 rppd w=1u l=1.8u
 xr_inj inj_q inj 0 rppd w=1u l=1.8u
+xr_s0 vdda s0 0 rppd w=1u l=1.8u
 xr_fsh 0 fsh 0 rppd w=1u l=1.8u
 xr_fpre 0 fpre 0 rppd w=1u l=1.8u
 xr_pha 0 pha 0 rppd w=1u l=1.8u
