@@ -372,6 +372,58 @@ Channel and benches
   slow_cold benches with the present tune loop, so only the co-simulated frame bench, the mismatch gain bench
   and the start-up bench take it.
 
+Injection path
+--------------
+
+The injection bench (``benches/injection.sp``, row ``injection_charge_corners``) runs the bias block, the DAC,
+the drivers and the extracted core with its sensor and R_in, in the test-pin frame. An ammeter sits between
+the bias block's vdump line and the core's vdump pin. The charge into det is what that meter misses over the
+strobe and the 30 ns after it, against its level before the strobe. The figures below are the error at code 16
+after the trim at code 128, from ``signoff sim`` on the extracted core, given as typical / slow_cold /
+fast_hot, nominal and over 10 mismatch samples.
+
+- **The DAC bench could not see the error at the CSA input.** It holds vdump and the virtual ground on one
+  ideal 0.62 V source, so the move of det (35 to 50 mV at code 128 by the end of the strobe) and the offsets
+  between det and vdump never reached it, and its comment said that the input moves by well under 1 mV. The
+  injection bench read -9.2 / +5.1 / -15.7 % nominal and 2.5 to 12.2 / 0.3 to 32.7 / 8.3 to 20.1 % under
+  mismatch.
+- **The steering pair joined det to vdump at both edges.** The pair was made before break by 1.9 / 3.1 /
+  1.3 ns at half vddh (fcf_drivers block bench). In each overlap the two switches, about 15 kOhm in series,
+  carried the difference between det and vdump. Before the strobe det sat 2 to 4 mV off vdump (below it at
+  typical and slow_cold, above it at fast_hot), and by its end det had risen by about 5 mV at code 16 and by
+  35 to 50 mV at code 128. With ideal gate edges at typical, an overlap of 1.8 ns gave -8.6 % at code 16, no
+  overlap +2.1 %, and gaps of 0.5 to 1.5 ns +2.1 to +2.2 %.
+- **The mirror's drain ran on a long spine.** xmout sat in a bias row, so its drain spanned rows on a Metal3
+  spine at the edge of the core: 42 fF of wiring, 7 fF of it to the input cascodes' gate line and 8 fF more to
+  other CSA nodes, which moved charge into det while the pair was on det. With ideal gate edges at
+  slow_cold, taking those couplings out of the extracted netlist brought code 16 from +7.2 to +1.3 %.
+- **Fix.** The pair now breaks before it makes. The shifters make about 1 ns after they break, and a late fall
+  of 0.5 ns on vdda (a 3 um delay capacitor instead of 10 um) leaves gaps of 0.47 / 0.23 / 0.60 ns at the
+  start of the strobe and 0.57 / 0.41 / 0.66 ns at its end. The mirror's drain floats in the gap and its charge
+  goes to the side that makes, so the strobe runs from one break to the other. xmout sits beside the pair in
+  the input row. In a first try its drain had a track among the others, whose stubs ran 16 um beside the
+  stubs of the steering gates (1.7 fF to each), and the drain jumped by 0.2 V at each gate edge in the gap:
+  3.3 % nominal at slow_cold and up to 4.2 % under mismatch, with 0.25 points per mV between vdump and det
+  (with S0 switching, which reads about 0.3 points lower at slow_cold).
+  On the lowest free track the drain carries 6.2 fF of wiring and 0.7 fF to each gate: 0.65 / 1.88 / 0.11 %
+  nominal and 0.35 to 1.84 / 1.07 to 2.82 / 0.08 to 1.80 % under mismatch. Codes 32 and 255 read 0.23 / 1.23 /
+  0.31 % and -0.22 / -0.33 / -0.45 % nominal.
+- **Other rows after the fix.** The core is 151.8 by 232.3 um (142.9 by 231.6 before) and keeps 60.1 / 60.3 /
+  56.9 deg on its extracted bench (60.1 / 60.4 / 57.0). The wiring on det is unchanged at 33.0 fF, and the
+  held node's grew by 1.2 fF. The DAC bench now breaks the pair 0.4 ns before it makes: DNL unchanged (at
+  most 0.25 LSB) and charge error at most 2.03 / 2.24 / 1.96 % over 20 samples (2.07 / 2.32 / 1.96 % before).
+  ENC 139.1 / 137.7 / 151.3 e- as before. Power 562.9 uW at typical (562.2 before): the drivers draw 1.6 uA
+  less from vdda, and the channel draws 1.0 uA more from vddh at the tune clock's edges that coincide with
+  the strobe's, while the injection bench draws the same vddh charge at each edge.
+- **Tolerance and time of the injection bench.** The charge at code 16 is the difference of two meter
+  integrals three times its size. Against gear at reltol 1e-6, trapezoidal integration at 2e-5 was 0.6 points
+  off at slow_cold and rang in the meter at the strobe's edges, while gear at 1e-5 stays within 0.3 points. At
+  1e-5 the operating point failed in 3 of 10 slow_cold samples (seeds 1, 5 and 7): gmin and source stepping
+  gave up and the transient operating point stopped on "trouble with xbias.xq1" (once on node vddh). A current
+  tolerance of 10 pA did not help, and 1000 DC iterations (itl1) let every sample converge. S0 is held on,
+  because its flip took a third of the run and moved the figure by 0.2 points. A sample took 54 / 58 / 50 s
+  of wall time, with three runs sharing a loaded machine.
+
 Crossed corners
 ---------------
 
