@@ -202,3 +202,8 @@ apart from the channel benches. The faults found are kept here with the same col
      - breaks gain
      - Cascode gate from a filtered folding-branch replica.
      - ``gain_low_supply_hot``, ``csa_op``
+   * - 21
+     - A 2 to 3 ns overlap of the injection pair and a 42 fF mirror-drain spine put code 16 up to 33 % off.
+     - breaks dac_charge
+     - Break-before-make pair, mirror beside it, drain on a 6 fF track.
+     - ``injection_charge_corners``
