@@ -101,6 +101,15 @@ CSA
   output shift is up to 0.03 mV larger, noise and phase margins move by under 0.5 %, and the CSA draws
   1.5 uA more. With ff devices and wcs resistors at 1.32 V the output-side cascode has 0.09 V (0.11 V
   before), and that crossing's supply shift rose from 0.6 to 1.2 mV.
+- **The CSA's own bias could stay off after power-up.** The PMOS line pb feeds the cascode gate vcb of its
+  own diode branch through xmb6, so the state with no current in either is stable. A block run of the CSA
+  with the bias block, reset on and vdda ramped in 100 ns, found pb still at vdda and the input cascode gate
+  at 11 mV 19 us after the ramp at slow_cold (schematic); at typical the input cascode gate settled only at
+  19 us. The channel start-up bench did not hold the CSA, and every other bench starts from an operating
+  point, which finds the live state. A 0.3/10 um PMOS (xmkick) now feeds vcb from vdda with its gate on the
+  input cascode gate vck, which comes up from pb and turns it off, so it draws nothing once the CSA runs.
+  The same block run settles vck within 6 / 7 / 5 us of the ramp at typical / slow_cold / fast_hot, and the
+  CSA block benches read the same gain, noise, margins and supply current as without it (within 0.01 %).
 
 FCF and drivers
 ---------------
@@ -371,6 +380,15 @@ Channel and benches
   point in it. A current tolerance of 10 pA instead of 1 pA cured both, but it broke the operating point of the
   slow_cold benches with the present tune loop, so only the co-simulated frame bench, the mismatch gain bench
   and the start-up bench take it.
+- **The start-up bench left the pixel out.** It loaded the bias outputs with diodes, so neither the CSA's
+  nor the FCF amplifier's own bias was shown to start. The bench now holds the CSA core, its sensor, the FCF
+  and the SAR-DAC fixture in the state the sequencer holds until its first frame (CSA in reset, FCF
+  capacitor shorted) and records the core's and the FCF's supply currents. A first version returned R_in to
+  the vfcf line instead of the FCF's summing node, and its current lifted vfcf by 9 mV for several
+  microseconds. With the pixel in, the reference's HBT stalled the time step at typical on the 10 us ramps
+  with the 5 ns step cap, so those ramps run at 2 ns. The core's and the FCF's currents settle 2.2 to 3.6 us
+  after the ramps, and the slowest signal is still vtune (8.3 / 7.5 / 6.1 us at typical / slow_cold /
+  fast_hot, signoff sim on the extracted core).
 
 Crossed corners
 ---------------

@@ -182,7 +182,7 @@ def mos(library, name, model, nets, w, l, ng):
         own = stripes[side::2]
         for x0, _, x1, _ in own:
             centre = (x0 + x1) / 2
-            square(device.cell, METAL[1], centre, level, 0.29)
+            square(device.cell, METAL[1], centre, level, 0.29 if height >= 0.5 else 0.31)  # M1.d on narrow devices
             square(device.cell, VIA[1], centre, level, 0.19)
         first = (own[0][0] + own[0][2]) / 2
         last = max((own[-1][0] + own[-1][2]) / 2, reach[side])
@@ -287,7 +287,8 @@ ROWS = [
      "xamp.xm2.a", "xamp.xm2.b", "xamp.xm1.b", "xamp.xm2.dummy", "xinject.xmin", "xinject.xmdump", "xchold", "xmhold"],
     ["xamp.xrs1", "xamp.xmp1", "xamp.xmcl1", "xamp.xmcl2", "xamp.xmp2", "xamp.xrs2", "xamp.xmt"],
     ["xamp.xmb0", "xamp.xmb1", "xamp.xmb1c", "xamp.xmb2", "xamp.xmcb", "xamp.xmcbm", "xamp.xmcn", "xamp.xmkd",
-     "xinject.xmout", "xamp.xmpd", "xamp.xmb3", "xamp.xmb4", "xamp.xmbg", "xamp.xmgc", "xamp.xmb6", "xamp.xmb7"],
+     "xinject.xmout", "xamp.xmpd", "xamp.xmb3", "xamp.xmb4", "xamp.xmbg", "xamp.xmgc", "xamp.xmb6", "xamp.xmkick",
+     "xamp.xmb7"],
     ["xamp.xrpd", "xamp.xrb3", "xamp.xrb4", "xamp.xrgs", "xamp.xrga", "xamp.xrb6", "xamp.xrb7", "xamp.xrgf", "xamp.xrk",
      "xamp.xrckf"],
 ]

@@ -19,6 +19,12 @@ xmb6 vcb pb b6s vdda sg13_lv_pmos w=3.4u l=1u ng=1 ad=1.156p as=1.156p pd=7.48u 
 xrb6 vdda b6s vdda rppd w=0.5u l=59u
 xmcb vcb vcb vcbm vssa sg13_lv_nmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  ; density of xmb1c
 xmcbm vcbm vcbm vssa vssa sg13_lv_nmos w=3.2u l=2u ng=1 ad=1.088p as=1.088p pd=7.08u ps=7.08u  ; density of xmb0
+* START-UP
+* The PMOS line pb feeds the cascode gate vcb of its own diode branch through
+* xmb6, so with no current anywhere the line stays at vdda. At slow_cold the
+* CSA was still dead 19 us after a supply ramp. The kick feeds vcb until the
+* input cascode gate vck, made from pb, comes up and turns it off.
+xmkick vcb vck vdda vdda sg13_lv_pmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  ; off once vck is within 0.3 V of vdda
 
 * CASCODE GATES
 * A PMOS cascode gate made from ground alone cannot serve both ends of the
