@@ -36,8 +36,23 @@ xsar out sample 0 sar_load
 
 * OPERATING POINT
 * The CSA is in reset at the operating point. Without this nodeset gmin and source stepping fail at typical and
-* ngspice falls back to a transient operating point; at slow_cold it still does.
+* ngspice falls back to a transient operating point.
 .nodeset v(det)=0.62 v(xdut.csa_out)=0.62
+* Each level shifter is a cross-coupled pair, which Newton's method meets at its balance point. The nodeset gives
+* every pair the state that its input holds at the start of a frame (rst and fsh high, the rest low), and the
+* tune loop's clock shifters one of their two states. Without it the operating point at slow_cold fails in gmin
+* and source stepping and then in ngspice's transient fallback, which stalls on the bias block's HBT.
+.nodeset v(xdut.xdrivers.xlrst.q)=0 v(xdut.xdrivers.xlrst.qb)={vddh} v(xdut.xdrivers.xlrst.r)=0
++ v(xdut.xdrivers.xlfsh.q)=0 v(xdut.xdrivers.xlfsh.qb)={vddh} v(xdut.xdrivers.xlfsh.r)=0
++ v(xdut.xdrivers.xlhold.q)=0 v(xdut.xdrivers.xlhold.qb)={vddh} v(xdut.xdrivers.xlhold.r)=0
++ v(xdut.xdrivers.xlinjb.q)=0 v(xdut.xdrivers.xlinjb.qb)={vddh} v(xdut.xdrivers.xlinjb.r)=0
++ v(xdut.xdrivers.xlfpre.q)={vddh} v(xdut.xdrivers.xlfpre.qb)=0 v(xdut.xdrivers.xlfpre.r)={vddh}
++ v(xdut.xdrivers.xlinj.q)={vddh} v(xdut.xdrivers.xlinj.qb)=0 v(xdut.xdrivers.xlinj.r)={vddh}
++ v(xdut.xdrivers.xlpha.q)={vddh} v(xdut.xdrivers.xlpha.qb)=0 v(xdut.xdrivers.xlpha.r)={vddh}
++ v(xdut.xdrivers.xlphb.q)={vddh} v(xdut.xdrivers.xlphb.qb)=0 v(xdut.xdrivers.xlphb.r)={vddh}
++ v(xdut.xdrivers.xls0.q)={vddh} v(xdut.xdrivers.xls0.qb)=0 v(xdut.xdrivers.xls0.r)={vddh}
++ v(xdut.xdrivers.xlsar.q)={vddh} v(xdut.xdrivers.xlsar.qb)=0 v(xdut.xdrivers.xlsar.r)={vddh}
++ v(xdut.xtune.xls1.q)={vddh} v(xdut.xtune.xls1.qb)=0 v(xdut.xtune.xls2.q)=0 v(xdut.xtune.xls2.qb)={vddh}
 
 * SEQUENCER OUTPUT STAGES
 * The deck drives NAME_q from the co-simulated sequencer (benches/lib/sequencer.sp) or from the phase
