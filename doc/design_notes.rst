@@ -368,6 +368,34 @@ Channel and benches
   0.74 and 1.08 mV a photon with tt, ss and ff. A 10-photon step of the CSA output reaches 12 to 13 mV, but
   only 58 to 60 % of it on average over the signal window, against 92 % at typical, because the folding
   sources have 0.09 V across them.
+- **With the CSA mended, the gain at ss, 1.08 V and 85 C still missed through the tune loop.** The row read
+  1.45 / 1.13 / 1.62 mV a photon with tt / ss / ff devices, because with ss devices the loop locked R_in
+  times C 24 % above its value at typical. The tune bench (periph_tune, schematic) now also gives the lock
+  against the ideal switched capacitor, R_in 4 C_half / T, and runs at the three hot, low-supply crossings.
+  At ss, 1.08 V and 85 C the plate waveforms showed the 1 um plate switches settling only about 90 % of the
+  plate voltage in a phase. Three attempts, each run on periph_tune at the three locked corners and the three
+  crossings; the lock is given against its value at typical:
+
+  1. Plate switches 3 um wide: the plates settle, but each packet then carries 17 % more than
+     C (vcsa - vfcf) at typical and 12 % more at slow_cold, where the switches' overdrive is large, and 1 %
+     less at ss, 1.08 V and 85 C, so that crossing stood at +18 % and slow_cold at +4 %.
+  2. Bottom-plate phases (the switches to fcfb and x let go first) and break-before-make on vddh: +17 % at
+     ss, 1.08 V and 85 C and +4 % at slow_cold, with vtune 0.065 and 0.13 V below vddh there: the trim ran
+     out of range.
+  3. Trim device 3 um wide instead of 1.5, the vfcf copy's sink 2 / 2 um instead of 2 / 1 (its error at
+     fast_hot from -34 to -22 mV) and the C_sc halves 20.15 um square instead of 20.75: +3.4 / +4.0 / +4.2
+     / +6.5 / +4.8 % at slow_cold / fast_hot and tt / ss / ff at 1.08 V and 85 C. The gain bench (signoff
+     sim, extracted core) read 1.65 / 1.34 / 1.70 mV a photon at typical / slow_cold / fast_hot and 1.56 /
+     1.35 / 1.63 with tt / ss / ff at 1.08 V and 85 C, so the row is met. The doubled trim took the tune
+     loop's margin at fast_hot from 76 to 47 deg on the stability bench, and the integrating capacitor
+     doubled in area to bring it back; the loop draws 32 to 42 uA (25 before) and the channel 589 uW at
+     typical.
+- **The channel's operating point failed at ss, 1.08 V and 85 C with the plate phases.** The four shifters
+  of the tune loop's plate phases hold each other through their NOR outputs, a latch that Newton's method
+  did not meet, and ngspice's transient fallback stalled on the bias block's HBT; periph_tune failed the same
+  way with tt devices at 1.08 V and 85 C. The nodeset of the channel fixture and of periph_tune now gives the
+  shifters and the phase outputs the state with p1 low, and the operating point converges in dynamic gmin
+  stepping, in 8 s against a failure after 3 minutes.
 - **The first plate short kicked vfcf by 24 mV and vtune by 19 mV.** At the operating point the FCF amplifier
   was open loop on a floating summing node, and the first plate short swung it back through its input pair
   into the vfcf line, whose filter then took 1.5 us to recover. The sequencer now holds the plate short

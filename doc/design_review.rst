@@ -197,10 +197,10 @@ apart from the channel benches. The faults found are kept here with the same col
        channel netlist, and the DAC sweep runs in Gray order without gmin stepping.
      - CI wall time; bench times in the README
    * - 20
-     - At 1.08 V and 85 C the ground-referenced cascode gate left the CSA's folding sources 0.09 V, and
-       the gain fell to 0.74 to 1.08 mV/photon.
+     - At 1.08 V and 85 C the CSA's folding sources kept 0.09 V and, with ss devices, the tune plates
+       settled 90 %: 0.74 to 1.13 mV/photon.
      - breaks gain
-     - Cascode gate from a filtered folding-branch replica.
+     - Folding-branch replica cascode gate; 3 um plate switches.
      - ``gain_low_supply_hot``, ``csa_op``
    * - 21
      - A 2 to 3 ns overlap of the injection pair and a 42 fF mirror-drain spine put code 16 up to 33 % off.

@@ -17,7 +17,7 @@ xr4 n r4 vssa rppd w=1u l=10u
 xr5 r4 r5 vssa rppd w=1u l=10u
 xr6 r5 r6 vssa rppd w=1u l=10u
 xr7 r6 b vssa rppd w=1u l=10u
-xtrim n vtune b vssa sg13_hv_nmos w=1.5u l=1u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u  ; 13.6 kOhm total near vtune 1.9 at slow_cold
+xtrim n vtune b vssa sg13_hv_nmos w=3u l=1u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  ; 13.2 kOhm total at vtune 1.72 at slow_cold; 1.5 um left 0.07 V below vddh at ss, 1.08 V and 85 C
 
 * WIRING
 xw1 a vssa cparasitic c=3f

@@ -4,7 +4,8 @@ FCF amplifier loop gain with its load
 .include spice/rin.sp
 .include spice/fcf_ota.sp
 .include benches/lib/sar_load.sp
-.param vtune_set = {vddh < 2.4 ? 1.86 : (vddh > 2.6 ? 1.24 : 1.556)}
+* vtune where the tune loop locks on periph_tune at slow_cold, typical and fast_hot, keyed by vddh.
+.param vtune_set = {vddh < 2.4 ? 1.72 : (vddh > 2.6 ? 1.23 : 1.51)}
 .param mode = 0
 .param s0_on = {mode == 0 ? 1 : 0}
 .param sar_on = {mode == 1 ? 1 : 0}

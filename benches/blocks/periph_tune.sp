@@ -21,6 +21,12 @@ vclk clks 0 pulse(0 {vdd} 20.12n 0.2n 0.2n 19.8n 40n)
 xrclk clks tclk 0 rppd w=1u l=1.8u
 
 xdut tclk vcsa vfcf ib_tune vtune vddt vddh 0 tune
+* The plate phases' shifters are cross-coupled pairs, and those of the two phases hold each other; the nodeset
+* gives them the state of the clock at zero, p1 low and p2 high, which Newton's method does not find alone at
+* typical devices, 1.08 V and 85 C.
+.nodeset v(xdut.xls1b.q)={vddh} v(xdut.xls1b.qb)=0 v(xdut.xls1t.q)={vddh} v(xdut.xls1t.qb)=0
++ v(xdut.xls2b.q)=0 v(xdut.xls2b.qb)={vddh} v(xdut.xls2t.q)=0 v(xdut.xls2t.qb)={vddh}
++ v(xdut.p1b)=0 v(xdut.p1t)=0 v(xdut.p2b)={vddh} v(xdut.p2t)={vddh}
 
 * PIXEL R_IN ON THE TUNED LINE, 0.12 V ACROSS
 vpa pas 0 0.62
@@ -34,15 +40,22 @@ vqa qas 0 0.62
 vqm qas qa 0
 xprobe qa pbs probe vddh 0 rin
 
+* ONE HALF OF C_SC, SAME SIZE AS IN THE TUNE LOOP, FOR THE IDEAL LOCK T / (4 C)
+vcsc csc 0 dc 0.6 ac 1
+xcsc csc 0 cap_cmim w=20.15u l=20.15u
+
 .control
 set num_threads=1
-save v(vtune) v(xdut.vt) v(xdut.x) v(xdut.fcfb) v(vddh) i(vma) i(vtsupply) i(vhigh) i(vqm)
+save v(vtune) v(xdut.vt) v(xdut.x) v(xdut.fcfb) v(xdut.csab) v(vcsa) v(vfcf) v(vddh) i(vma) i(vtsupply) i(vhigh) i(vqm) i(vcsc)
 tran 0.1n 2300n
 let rpix = 0.12/i(vma)
 meas tran rlock avg rpix from=1760n to=2000n
 meas tran vtune_locked avg v(vtune) from=1760n to=2000n
 meas tran xavg avg v(xdut.x) from=1760n to=2000n
 meas tran fcfbavg avg v(xdut.fcfb) from=1760n to=2000n
+meas tran csabavg avg v(xdut.csab) from=1760n to=2000n
+meas tran vcsaavg avg v(vcsa) from=1760n to=2000n
+meas tran vfcfavg avg v(vfcf) from=1760n to=2000n
 meas tran tune_vdda_a avg i(vtsupply) from=1760n to=2000n
 meas tran tune_vddh_a avg i(vhigh) from=1760n to=2000n
 meas tran vddh_level avg v(vddh) from=1760n to=2000n
@@ -51,8 +64,13 @@ meas tran vtune_end find v(vtune) at=2000n
 meas tran rstep avg rpix from=2160n to=2300n
 let rk = rlock/1000
 echo "pixel_rin_kohm = $&rk"
+set rlock_at = $&rlock
 let xo = (xavg - fcfbavg)*1000
 echo "x_minus_vfcf_mv = $&xo"
+let ce = (csabavg - vcsaavg)*1000
+let fe = (fcfbavg - vfcfavg)*1000
+echo "vcsa_copy_error_mv = $&ce"
+echo "vfcf_copy_error_mv = $&fe"
 let shift = (rstep - rlock)/rlock*100
 echo "rin_shift_per_100mv_vddh_pct = $&shift"
 
@@ -195,5 +213,14 @@ echo "headroom_low_v = $&low_v"
 echo "headroom_high_v = $&high_v"
 echo "headroom_low_pct = $&low_pct"
 echo "headroom_high_pct = $&high_pct"
+
+* LOCK AGAINST THE IDEAL SWITCHED CAPACITOR
+* Two halves of C_sc, each turned over once a period, against two R_in in series: R = T / (4 C).
+ac lin 1 1meg 1meg
+let csc = -imag(i(vcsc))/(2*pi*1e6)
+let cscf = csc*1e15
+echo "csc_half_ff = $&cscf"
+let rcerr = ($rlock_at*4*csc/period - 1)*100
+echo "rin_c_over_ideal_pct = $&rcerr"
 .endc
 .end

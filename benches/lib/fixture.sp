@@ -40,8 +40,9 @@ xsar out sample 0 sar_load
 .nodeset v(det)=0.62 v(xdut.csa_out)=0.62
 * Each level shifter is a cross-coupled pair, which Newton's method meets at its balance point. The nodeset gives
 * every pair the state that its input holds at the start of a frame (rst and fsh high, the rest low), and the
-* tune loop's clock shifters one of their two states. Without it the operating point at slow_cold fails in gmin
-* and source stepping and then in ngspice's transient fallback, which stalls on the bias block's HBT.
+* tune loop's plate phases, whose shifters hold each other, the state with p1 low and p2 high, outputs too.
+* Without it the operating point at slow_cold and at ss, 1.08 V, 85 C fails in gmin and source stepping and then
+* in ngspice's transient fallback, which stalls on the bias block's HBT.
 .nodeset v(xdut.xdrivers.xlrst.q)=0 v(xdut.xdrivers.xlrst.qb)={vddh} v(xdut.xdrivers.xlrst.r)=0
 + v(xdut.xdrivers.xlfsh.q)=0 v(xdut.xdrivers.xlfsh.qb)={vddh} v(xdut.xdrivers.xlfsh.r)=0
 + v(xdut.xdrivers.xlhold.q)=0 v(xdut.xdrivers.xlhold.qb)={vddh} v(xdut.xdrivers.xlhold.r)=0
@@ -52,7 +53,9 @@ xsar out sample 0 sar_load
 + v(xdut.xdrivers.xlphb.q)={vddh} v(xdut.xdrivers.xlphb.qb)=0 v(xdut.xdrivers.xlphb.r)={vddh}
 + v(xdut.xdrivers.xls0.q)={vddh} v(xdut.xdrivers.xls0.qb)=0 v(xdut.xdrivers.xls0.r)={vddh}
 + v(xdut.xdrivers.xlsar.q)={vddh} v(xdut.xdrivers.xlsar.qb)=0 v(xdut.xdrivers.xlsar.r)={vddh}
-+ v(xdut.xtune.xls1.q)={vddh} v(xdut.xtune.xls1.qb)=0 v(xdut.xtune.xls2.q)=0 v(xdut.xtune.xls2.qb)={vddh}
++ v(xdut.xtune.xls1b.q)={vddh} v(xdut.xtune.xls1b.qb)=0 v(xdut.xtune.xls1t.q)={vddh} v(xdut.xtune.xls1t.qb)=0
++ v(xdut.xtune.xls2b.q)=0 v(xdut.xtune.xls2b.qb)={vddh} v(xdut.xtune.xls2t.q)=0 v(xdut.xtune.xls2t.qb)={vddh}
++ v(xdut.xtune.p1b)=0 v(xdut.xtune.p1t)=0 v(xdut.xtune.p2b)={vddh} v(xdut.xtune.p2t)={vddh}
 
 * SEQUENCER OUTPUT STAGES
 * The deck drives NAME_q from the co-simulated sequencer (benches/lib/sequencer.sp) or from the phase

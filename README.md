@@ -69,10 +69,6 @@ Three rows are still missed, each after three recorded attempts (`doc/design_not
 - Settle at slow_cold: a frame after a full frame carries a residue on the FCF summing node into its
   baseline.
 
-The gain bench reads its zero frame while the tune loop still locks (600 to 1640 ns from the operating point),
-so its fit overstates the gain at slow_cold. The after-lock figure in the table is the slope from 1 to 10
-photons of the same run, and the row is open (`doc/design_notes.rst`).
-
 CI took 18.9 minutes on 8 cores. Bench times in that run (eight runs sharing the cores, s, typical / slow_cold /
 fast_hot): supply 614 / 611 / 493, transfer 536 / 557 / 503, frame 308 / 369 / 321, gain 278 / 311 / 244,
 settle 250 / 253 / 182, startup 122 / 116 / 115, stability 70 / 73 / 66, noise 31 / 36 / 19, power 107; the
