@@ -5,7 +5,7 @@ rimpix injection path: charge delivered into the CSA input in a test frame, code
 
 * The tune loop would hold R_in at 1/(k f C_sc), which follows the MIM corner.
 * vtune where the tune loop locks on periph_tune at slow_cold, typical and fast_hot, keyed by vddh.
-.param vtune_set = {vddh < 2.4 ? 1.72 : (vddh > 2.6 ? 1.23 : 1.51)}
+.param vtune_set = {vddh < 2.4 ? 1.72 : (vddh > 2.6 ? 1.20 : 1.50)}
 
 * SUPPLIES
 vdda vdda_source 0 {vdd}

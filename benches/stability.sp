@@ -6,7 +6,7 @@ rimpix stability: loop gain of every feedback loop by Tian's double injection
 * tune amplifier, fed from the bias block's own internal nodes and loaded as in the channel.
 .param iforce=0 ishift=0
 * vtune where the tune loop locks on periph_tune at slow_cold, typical and fast_hot, keyed by vddh.
-.param vtune_set = {vddh < 2.4 ? 1.72 : (vddh > 2.6 ? 1.23 : 1.51)}
+.param vtune_set = {vddh < 2.4 ? 1.72 : (vddh > 2.6 ? 1.20 : 1.50)}
 .include benches/lib/sar_load.sp
 * The tune loop is probed through its parts, so its file is included whole. The CSA loop is opened on the
 * schematic of the core's children; the drawn core's own loop is held on its extracted netlist by the core
@@ -98,7 +98,7 @@ xfcfb_load vdda fcfb_y 0 rppd w=0.5u l=158u ; 8.5 uA
 * TUNE LOOP
 * The switched capacitor is averaged from x to 2 vfcf - vcsa, the level that its charge packets see: 28 kOhm,
 * twice the R_in at which the loop locks on periph_tune at typical. 1/(f 2 C_half) is 33 kOhm at 25 MHz; the
-* plate switches' charge takes about 15 % off it. The copies are second instances with their own lines.
+* plate switches' charge takes about 14 % off it. The copies are second instances with their own lines.
 xtune_copy_source vcsa tune_csab tune_csab ib_tune vdda 0 tune_source_copy
 xtune_copy_sink vfcf tune_fcfb tune_fcfb ib_tune vdda 0 tune_sink_copy
 xtune_cs1 tune_csab 0 cap_cmim w=45u l=45u
@@ -114,7 +114,7 @@ xtune_rep1 tune_csab tune_mid tune_vt vddh 0 rin
 xtune_rep2 tune_mid tune_sum tune_vt vddh 0 rin
 xtune_cx tune_sum 0 cap_cmim w=36u l=36u
 etune_low tune_low 0 poly(2) tune_fcfb 0 tune_csab 0 0 2 -1
-xtune_sc tune_sum tune_low 0 rppd w=0.5u l=54.1u
+xtune_sc tune_sum tune_low 0 rppd w=0.5u l=54.6u
 xtune_amp tune_fcfb tune_sum tune_x ib_tune vdda vddh 0 tune_amp
 vprobe_tune tune_x tune_vt dc 0 ac 0
 iprobe_tune 0 tune_x dc 0 ac 0

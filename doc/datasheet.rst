@@ -255,11 +255,11 @@ Known limitations
   the settle bench reads 4.25 mV.
 - The flip is not within 1 mV by 80 ns; the error is a pedestal at typical and partly depends on the signal at
   slow_cold.
-- The tune loop locks to 0.1 % only 720 to 1560 ns after its operating point at the three corners and 1000
-  to 1520 ns at 1.08 V and 85 C (periph_tune, schematic), so the zero level moves over the first frames. The
-  gain benches refer each photon frame to the empty frames beside it, and the mismatch gain bench reads its
-  zero and signal frames after a lock frame.
-- The tune loop draws 32 to 42 uA against the 15 uA planned, and vpre carries about 80 uV of noise against the
+- The tune loop locks to 0.1 % only 240 to 1520 ns after its operating point at the three corners and 600
+  to 1400 ns at 1.08 V and 85 C (periph_tune, schematic), so the zero level moves over the first frames. The
+  gain and transfer benches refer their smallest signals to the empty frames beside them, and the mismatch
+  gain bench reads its zero and signal frames after a lock frame.
+- The tune loop draws 26 to 38 uA against the 15 uA planned, and vpre carries about 80 uV of noise against the
   30 uV planned, mostly the reference's 1/f noise.
 - The co-simulated frame bench's operating point converges only by source stepping, and three benches run at
   a current tolerance of 10 pA, where the reference's HBT stalled the solver.

@@ -384,18 +384,29 @@ Channel and benches
      out of range.
   3. Trim device 3 um wide instead of 1.5, the vfcf copy's sink 2 / 2 um instead of 2 / 1 (its error at
      fast_hot from -34 to -22 mV) and the C_sc halves 20.15 um square instead of 20.75: +3.4 / +4.0 / +4.2
-     / +6.5 / +4.8 % at slow_cold / fast_hot and tt / ss / ff at 1.08 V and 85 C. The gain bench (signoff
+     / +6.5 / +4.8 % at slow_cold / fast_hot and tt / ss / ff at 1.08 V and 85 C, and the gain bench (signoff
      sim, extracted core) read 1.65 / 1.34 / 1.70 mV a photon at typical / slow_cold / fast_hot and 1.56 /
-     1.35 / 1.63 with tt / ss / ff at 1.08 V and 85 C, so the row is met. The doubled trim took the tune
-     loop's margin at fast_hot from 76 to 47 deg on the stability bench, and the integrating capacitor
-     doubled in area to bring it back; the loop draws 32 to 42 uA (25 before) and the channel 589 uW at
-     typical.
-- **The channel's operating point failed at ss, 1.08 V and 85 C with the plate phases.** The four shifters
-  of the tune loop's plate phases hold each other through their NOR outputs, a latch that Newton's method
-  did not meet, and ngspice's transient fallback stalled on the bias block's HBT; periph_tune failed the same
-  way with tt devices at 1.08 V and 85 C. The nodeset of the channel fixture and of periph_tune now gives the
-  shifters and the phase outputs the state with p1 low, and the operating point converges in dynamic gmin
-  stepping, in 8 s against a failure after 3 minutes.
+     1.35 / 1.63 with tt / ss / ff at 1.08 V and 85 C. The doubled trim took the tune loop's margin at
+     fast_hot from 76 to 47 deg on the stability bench, and the integrating capacitor doubled in area to bring
+     it back (59 deg).
+
+  In the clean-clone run of that design the transfer row failed at fast_hot (-870 uV a photon): the loop's
+  operating point, which follows the resistors and the vfcf copy, not the capacitors, sat 11 % below its lock
+  there with the longer sink, and the zero level fell 2.6 mV between the zero frame and the one-photon frame.
+  The sink went back to 2 / 1 um (start 1 % below the lock at fast_hot, 4 % above at typical, 12 % above at
+  slow_cold), and the transfer bench now refers its one-photon frame to empty frames on both sides, as the
+  gain bench does. The bottom-plate phases were dropped: with plain break-before-make phases the lock is
+  within 0.5 points of theirs and the loop draws 5 uA less. The design kept is 3 um plate switches with
+  break-before-make on vddh, a 3 um trim, C_sc halves of 20.15 um and the doubled integrating capacitor:
+  +2.4 / +5.2 / +4.2 / +6.0 / +6.0 % at slow_cold / fast_hot and tt / ss / ff at 1.08 V and 85 C
+  (periph_tune, schematic), with the loop drawing 26 to 38 uA (25 before) and keeping 53 deg at fast_hot on
+  the stability bench.
+- **The channel's operating point failed at ss, 1.08 V and 85 C with the break-before-make phases.** The tune
+  loop's shifters hold each other through their NOR outputs, a latch that Newton's method did not meet, and
+  ngspice's transient fallback stalled on the bias block's HBT; periph_tune failed the same way with tt
+  devices at 1.08 V and 85 C. The nodeset of the channel fixture and of periph_tune now gives the shifters
+  and the phase outputs the state with p1 low, and the operating point converged in dynamic gmin stepping,
+  in 8 s against a failure after 3 minutes (four shifters then, two now).
 - **The first plate short kicked vfcf by 24 mV and vtune by 19 mV.** At the operating point the FCF amplifier
   was open loop on a floating summing node, and the first plate short swung it back through its input pair
   into the vfcf line, whose filter then took 1.5 us to recover. The sequencer now holds the plate short

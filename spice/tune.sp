@@ -30,16 +30,16 @@ xcx1 x vssa cap_cmim w=36u l=36u ; 1.9 pF keeps the pole of x near 5 MHz, with 2
 * Two halves of C_sc work on opposite phases of the clock divided by four. Each is charged to
 * vcsa - vfcf and then turned over between vfcf and x, so it removes f C (vcsa - 2 vfcf + x)
 * from x. C_sc is half of what one R_in needs, because the replica is two of them.
-xca atop abot cap_cmim w=20.15u l=20.15u ; each packet carries 10 to 17 % more than C (vcsa - vfcf), mostly the plate switches' charge
+xca atop abot cap_cmim w=20.15u l=20.15u ; each packet carries 9 to 16 % more than C (vcsa - vfcf), mostly the plate switches' charge
 xcb btop bbot cap_cmim w=20.15u l=20.15u
-xmsa1 csab p1t atop vssa sg13_hv_nmos w=3u l=0.6u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; a third of the resistance of 1 um, which at ss and 85 C settled only 90 % of the plate voltage in a phase
-xmsa2 abot p1b fcfb vssa sg13_hv_nmos w=3u l=0.6u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xmsa3 atop p2t fcfb vssa sg13_hv_nmos w=3u l=0.6u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xmsa4 abot p2b x vssa sg13_hv_nmos w=3u l=0.6u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xmsb1 csab p2t btop vssa sg13_hv_nmos w=3u l=0.6u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xmsb2 bbot p2b fcfb vssa sg13_hv_nmos w=3u l=0.6u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xmsb3 btop p1t fcfb vssa sg13_hv_nmos w=3u l=0.6u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xmsb4 bbot p1b x vssa sg13_hv_nmos w=3u l=0.6u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xmsa1 csab p1h atop vssa sg13_hv_nmos w=3u l=0.6u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; a third of the resistance of 1 um, which at ss and 85 C settled only 90 % of the plate voltage in a phase
+xmsa2 abot p1h fcfb vssa sg13_hv_nmos w=3u l=0.6u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xmsa3 atop p2h fcfb vssa sg13_hv_nmos w=3u l=0.6u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xmsa4 abot p2h x vssa sg13_hv_nmos w=3u l=0.6u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xmsb1 csab p2h btop vssa sg13_hv_nmos w=3u l=0.6u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xmsb2 bbot p2h fcfb vssa sg13_hv_nmos w=3u l=0.6u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xmsb3 btop p1h fcfb vssa sg13_hv_nmos w=3u l=0.6u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xmsb4 bbot p1h x vssa sg13_hv_nmos w=3u l=0.6u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 
 * ERROR AMPLIFIER AND OUTPUT STAGE
 xamp fcfb x vt ib vdda vddh vssa tune_amp
@@ -67,8 +67,6 @@ xd1a p1 d1b vdda vssa tune_inv
 xd1b d1b d1 vdda vssa tune_inv
 xd2a p2 d2b vdda vssa tune_inv
 xd2b d2b d2 vdda vssa tune_inv
-xd1c d1 d1c vdda vssa tune_inv
-xd2c d2 d2c vdda vssa tune_inv
 
 * CLOCK MONITOR
 * With the clock stopped (at the DC operating point) the switched capacitor carries no
@@ -105,15 +103,11 @@ xmstart2 start2 stopped fcfb vssa sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.3
 xrstart3 vdda start3 vssa rppd w=0.5u l=336u
 xmstart3 start3 stopped fcfb vssa sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* LEVEL SHIFT AND PLATE PHASES
-* Each phase drives the bottom plates (the switches to fcfb and x) from p1 or p2 and the top plates from d1 or
-* d2, two gates later, so a bottom plate lets go first and the top switch's charge stays off it. On vddh every
-* plate phase rises only once the other phase's top plates, the last to let go, have fallen: no switch of one
-* phase conducts while one of the other does, whatever the shifters' delays at each corner.
-xls1b p1 d1b p1b p2t vddh vssa tune_shift
-xls1t d1 d1c p1t p2t vddh vssa tune_shift
-xls2b p2 d2b p2b p1t vddh vssa tune_shift
-xls2t d2 d2c p2t p1t vddh vssa tune_shift
+* LEVEL SHIFT
+* On vddh each phase rises only once the other has fallen, so no switch of one phase conducts while one of the
+* other does, whatever the shifters' delays at each corner.
+xls1 p1 d1b p1h p2h vddh vssa tune_shift
+xls2 p2 d2b p2h p1h vddh vssa tune_shift
 
 .subckt tune_inv a y vdd vss
 xn y a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
@@ -192,6 +186,6 @@ xmp load sense tail vssa sg13_lv_nmos w=5u l=2u ng=1 ad=1.7p as=1.7p pd=10.68u p
 xmn gate in tail vssa sg13_lv_nmos w=5u l=2u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 xmd load load vdda vdda sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmo gate load vdda vdda sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmsink out gate vssa vssa sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; long, which lifts its gate, the pair's drain: the copy's error at fast_hot went from -34 to -22 mV
+xmsink out gate vssa vssa sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xcc gate out cap_cmim w=52u l=52u
 .ends tune_sink_copy

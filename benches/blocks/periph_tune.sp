@@ -24,9 +24,7 @@ xdut tclk vcsa vfcf ib_tune vtune vddt vddh 0 tune
 * The plate phases' shifters are cross-coupled pairs, and those of the two phases hold each other; the nodeset
 * gives them the state of the clock at zero, p1 low and p2 high, which Newton's method does not find alone at
 * typical devices, 1.08 V and 85 C.
-.nodeset v(xdut.xls1b.q)={vddh} v(xdut.xls1b.qb)=0 v(xdut.xls1t.q)={vddh} v(xdut.xls1t.qb)=0
-+ v(xdut.xls2b.q)=0 v(xdut.xls2b.qb)={vddh} v(xdut.xls2t.q)=0 v(xdut.xls2t.qb)={vddh}
-+ v(xdut.p1b)=0 v(xdut.p1t)=0 v(xdut.p2b)={vddh} v(xdut.p2t)={vddh}
+.nodeset v(xdut.xls1.q)={vddh} v(xdut.xls1.qb)=0 v(xdut.xls2.q)=0 v(xdut.xls2.qb)={vddh} v(xdut.p1h)=0 v(xdut.p2h)={vddh}
 
 * PIXEL R_IN ON THE TUNED LINE, 0.12 V ACROSS
 vpa pas 0 0.62

@@ -53,9 +53,7 @@ xsar out sample 0 sar_load
 + v(xdut.xdrivers.xlphb.q)={vddh} v(xdut.xdrivers.xlphb.qb)=0 v(xdut.xdrivers.xlphb.r)={vddh}
 + v(xdut.xdrivers.xls0.q)={vddh} v(xdut.xdrivers.xls0.qb)=0 v(xdut.xdrivers.xls0.r)={vddh}
 + v(xdut.xdrivers.xlsar.q)={vddh} v(xdut.xdrivers.xlsar.qb)=0 v(xdut.xdrivers.xlsar.r)={vddh}
-+ v(xdut.xtune.xls1b.q)={vddh} v(xdut.xtune.xls1b.qb)=0 v(xdut.xtune.xls1t.q)={vddh} v(xdut.xtune.xls1t.qb)=0
-+ v(xdut.xtune.xls2b.q)=0 v(xdut.xtune.xls2b.qb)={vddh} v(xdut.xtune.xls2t.q)=0 v(xdut.xtune.xls2t.qb)={vddh}
-+ v(xdut.xtune.p1b)=0 v(xdut.xtune.p1t)=0 v(xdut.xtune.p2b)={vddh} v(xdut.xtune.p2t)={vddh}
++ v(xdut.xtune.xls1.q)={vddh} v(xdut.xtune.xls1.qb)=0 v(xdut.xtune.xls2.q)=0 v(xdut.xtune.xls2.qb)={vddh} v(xdut.xtune.p1h)=0 v(xdut.xtune.p2h)={vddh}
 
 * SEQUENCER OUTPUT STAGES
 * The deck drives NAME_q from the co-simulated sequencer (benches/lib/sequencer.sp) or from the phase
