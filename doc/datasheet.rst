@@ -113,12 +113,13 @@ pre-charge, so that a large frame leaves nothing in the next one.
 Results
 -------
 
-Every figure is from one ``.ci/run`` of commit db5f185 in a clean clone, which ran ``signoff run`` on
+Every figure is from one ``.ci/run`` of commit c5929ed in a clean clone, which ran ``signoff run`` on
 ``signoff/rimpix.toml`` and ``signoff/rimpix_core.toml`` with the corners typical (tt, 1.20 V, 27 C),
 slow_cold (ss, 1.08 V, -20 C) and fast_hot (ff, 1.32 V, 85 C). The channel benches simulate the drawn CSA
 core from its extracted netlist and every other block from its schematic; the mismatch rows run 10
-fixed-seed samples at typical and the DAC rows 20 at each corner. Open rows and their reasons are in
-``signoff/pending``.
+fixed-seed samples at typical, the DAC rows 20 and the injection row 10 at each corner. The gain row at
+1.08 V and 85 C takes each corner's devices and passives at that supply and temperature. Open rows and
+their reasons are in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -130,29 +131,34 @@ fixed-seed samples at typical and the DAC rows 20 at each corner. Open rows and 
      - fast_hot
    * - gain (mV/photon)
      - 1.28 to 1.92
-     - 1.53
-     - 1.22 after lock, fails (1.36 read during the lock)
+     - 1.62
+     - 1.33
      - 1.69
+   * - gain at 1.08 V and 85 C (mV/photon)
+     - 1.28 to 1.92
+     - 1.53
+     - 1.31
+     - 1.61
    * - compression, least slope (uV/photon)
      - >= 10
-     - 189
-     - 142
-     - 190
+     - 202
+     - 151
+     - 200
    * - ENC, .noise estimate (e- rms)
      - <= 130
-     - 139
-     - 137
-     - 151
+     - 136, fails
+     - 135, fails
+     - 152, fails
    * - supply step (mV)
      - <= 0.8
-     - 10.7
-     - 10.3
-     - 6.9
+     - 11.1, fails
+     - 10.5, fails
+     - 7.2, fails
    * - settle at 40 ns of store (mV)
      - <= 0.5
-     - 1.86
-     - 4.25
-     - 0.17
+     - 0.53, fails
+     - 3.57, fails
+     - 0.21
    * - DAC DNL, 20 samples (LSB)
      - <= 0.8
      - 0.19
@@ -160,47 +166,52 @@ fixed-seed samples at typical and the DAC rows 20 at each corner. Open rows and 
      - 0.16
    * - DAC charge error, 20 samples (%)
      - <= 4
-     - 2.07
-     - 2.32
+     - 2.03
+     - 2.24
      - 1.96
+   * - charge into the CSA input at code 16, 10 samples (%)
+     - <= 4
+     - 1.71
+     - 3.51
+     - 1.01
    * - power (uW)
      - <= 600
-     - 560
+     - 574
      -
      -
    * - one photon after 1000 (mV)
      - 1.28 to 1.92
-     - 1.75
+     - 1.71
      -
      -
    * - 1000-photon swing (mV)
      - <= 700, rising
-     - 506
-     - 456
-     - 437
+     - 529
+     - 481
+     - 444
    * - stability, least phase margin (deg)
      - >= 45
-     - 60.1
-     - 61.5
-     - 50.3
+     - 62.3
+     - 65.7
+     - 53.3
    * - start-up (us)
      - <= 10
-     - 7.7
+     - 7.8
      - 7.5
-     - 5.7
+     - 5.9
    * - gain under mismatch, 10 samples (mV/photon)
      - 1.28 to 1.92
-     - 1.42 to 1.66
+     - 1.54 to 1.74
      -
      -
    * - zero level under mismatch, 10 samples (V)
      - 0.15 to 0.30
-     - 0.208 to 0.234
+     - 0.211 to 0.236
      -
      -
    * - CSA supply share under mismatch, 10 samples (mV)
      - <= 0.8
-     - 3.09
+     - 3.19, fails
      -
      -
 
@@ -219,13 +230,13 @@ beside the feedback MIM.
    * - Item
      - Value
    * - Area
-     - 142.2 x 230.9 um (32 832 um2), 69 devices
+     - 151.8 x 233.0 um (35 372 um2), 71 devices
    * - DRC (kit deck, one thread)
      - no errors; density and antenna rules not run
    * - LVS (Magic, netgen)
      - match
    * - Extracted wiring capacitance
-     - 1297 fF in all; det 33 fF, out 26 fF and det to out 3.2 fF were read before the injection mirror grew to 8/4 um
+     - 1364 fF in all; det 33.0 fF, out 26.7 fF, det to out 3.2 fF
    * - CSA loop on the extracted core, C_f,min to C_f,max
      - least phase margin 56.9 deg over the three corners
 
@@ -245,14 +256,14 @@ keep both readings on the linear part of the transfer. The full tester procedure
 Known limitations
 -----------------
 
-- The ENC estimate is 137 to 151 e- against 130. The CSA alone gives 79 to 87 e- and the FCF amplifier's
-  sampled pair 83 to 89 e-, because each of its samples carries about 215 uV against the 77 uV allowed; its
+- The ENC estimate is 135 to 152 e- against 130. The CSA alone gives 78 to 87 e- and the FCF amplifier's
+  sampled pair 81 to 90 e-, because each of its samples carries 178 to 213 uV against the 77 uV allowed; its
   input pair runs at 0.46 mS, below the planned 0.7 mS, since the store settling at slow_cold took the current.
-- A 50 mV vdda step moves the output by 6.9 to 10.7 mV. vfcf moves within the frame, coupled onto its
+- A 50 mV vdda step moves the output by 7.2 to 11.1 mV. vfcf moves within the frame, coupled onto its
   high-impedance line by the pixel's and the tune loop's inputs, and the CSA's bias current follows the step,
-  which alone gives 2.7 to 3.1 mV.
+  which alone gives 2.8 to 3.2 mV.
 - At slow_cold a frame after a full frame carries a residue on the FCF summing node into its baseline, and
-  the settle bench reads 4.25 mV.
+  the settle bench reads 3.57 mV.
 - The flip is not within 1 mV by 80 ns; the error is a pedestal at typical and partly depends on the signal at
   slow_cold.
 - The tune loop locks to 0.1 % only 240 to 1520 ns after its operating point at the three corners and 600

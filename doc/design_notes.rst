@@ -401,6 +401,13 @@ Channel and benches
   +2.4 / +5.2 / +4.2 / +6.0 / +6.0 % at slow_cold / fast_hot and tt / ss / ff at 1.08 V and 85 C
   (periph_tune, schematic), with the loop drawing 26 to 38 uA (25 before) and keeping 53 deg at fast_hot on
   the stability bench.
+  In the clean-clone run of c5929ed (extracted core) the gain row reads 1.62 / 1.33 / 1.69 mV a photon at
+  typical / slow_cold / fast_hot and 1.53 / 1.31 / 1.61 at 1.08 V and 85 C, and the transfer's least slope
+  200 uV a photon at fast_hot. Against the run of db5f185 some open figures moved the wrong way: the supply
+  step from 10.7 / 10.3 / 6.9 to 11.1 / 10.5 / 7.2 mV at typical / slow_cold / fast_hot (the gain rose
+  6 % at typical), the settle error at fast_hot from 0.17 to 0.21 mV, and the ENC at fast_hot from 151 to
+  152 e-. The settle error fell from 1.86 to 0.53 mV at typical and from 4.25 to 3.57 mV at slow_cold, and
+  the ENC from 139 / 137 to 136 / 135 e- at typical / slow_cold.
 - **The channel's operating point failed at ss, 1.08 V and 85 C with the break-before-make phases.** The tune
   loop's shifters hold each other through their NOR outputs, a latch that Newton's method did not meet, and
   ngspice's transient fallback stalled on the bias block's HBT; periph_tune failed the same way with tt

@@ -28,30 +28,33 @@ quiet 2.5 V supply vddh, so a step on the analog supply vdda reaches no switch g
 
 ## Results
 
-Every figure is from one `.ci/run` of commit db5f185 in a clean clone, which ran `signoff run` on
+Every figure is from one `.ci/run` of commit c5929ed in a clean clone, which ran `signoff run` on
 `signoff/rimpix.toml` and `signoff/rimpix_core.toml` with the corners typical (tt, 1.20 V, 27 C), slow_cold
-(ss, 1.08 V, -20 C) and fast_hot (ff, 1.32 V, 85 C) in 18.9 minutes on 8 cores. The channel benches simulate
+(ss, 1.08 V, -20 C) and fast_hot (ff, 1.32 V, 85 C) in 26.4 minutes on 8 cores. The channel benches simulate
 the drawn CSA core from its extracted netlist and every other block from its schematic. The mismatch rows run
-10 fixed-seed samples at typical, the DAC rows 20 at each corner. Open rows and their reasons are in
-`signoff/pending`.
+10 fixed-seed samples at typical, the DAC rows 20 at each corner and the injection row 10 at each corner. The
+gain row at 1.08 V and 85 C takes each corner's devices and passives at that supply and temperature. Open rows
+and their reasons are in `signoff/pending`.
 
 | row | limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
-| gain (mV/photon) | 1.28 to 1.92 | 1.53 | 1.22 after lock, fails (1.36 read during the lock) | 1.69 |
-| compression, least slope (uV/photon) | >= 10 | 189 | 142 | 190 |
-| ENC, .noise estimate (e- rms) | <= 130 | 139 | 137 | 151 |
-| supply step (mV) | <= 0.8 | 10.7 | 10.3 | 6.9 |
-| settle at 40 ns of store (mV) | <= 0.5 | 1.86 | 4.25 | 0.17 |
+| gain (mV/photon) | 1.28 to 1.92 | 1.62 | 1.33 | 1.69 |
+| gain at 1.08 V and 85 C (mV/photon) | 1.28 to 1.92 | 1.53 | 1.31 | 1.61 |
+| compression, least slope (uV/photon) | >= 10 | 202 | 151 | 200 |
+| ENC, .noise estimate (e- rms) | <= 130 | 136, fails | 135, fails | 152, fails |
+| supply step (mV) | <= 0.8 | 11.1, fails | 10.5, fails | 7.2, fails |
+| settle at 40 ns of store (mV) | <= 0.5 | 0.53, fails | 3.57, fails | 0.21 |
 | DAC DNL, 20 samples (LSB) | <= 0.8 | 0.19 | 0.25 | 0.16 |
-| DAC charge error, 20 samples (%) | <= 4 | 2.07 | 2.32 | 1.96 |
-| power (uW) | <= 600 | 560 |  |  |
-| one photon after 1000 (mV) | 1.28 to 1.92 | 1.75 |  |  |
-| 1000-photon swing (mV) | <= 700, rising | 506 | 456 | 437 |
-| stability, least phase margin (deg) | >= 45 | 60.1 | 61.5 | 50.3 |
-| start-up (us) | <= 10 | 7.7 | 7.5 | 5.7 |
-| gain under mismatch, 10 samples (mV/photon) | 1.28 to 1.92 | 1.42 to 1.66 |  |  |
-| zero level under mismatch, 10 samples (V) | 0.15 to 0.30 | 0.208 to 0.234 |  |  |
-| CSA supply share under mismatch, 10 samples (mV) | <= 0.8 | 3.09 |  |  |
+| DAC charge error, 20 samples (%) | <= 4 | 2.03 | 2.24 | 1.96 |
+| charge into the CSA input at code 16, 10 samples (%) | <= 4 | 1.71 | 3.51 | 1.01 |
+| power (uW) | <= 600 | 574 |  |  |
+| one photon after 1000 (mV) | 1.28 to 1.92 | 1.71 |  |  |
+| 1000-photon swing (mV) | <= 700, rising | 529 | 481 | 444 |
+| stability, least phase margin (deg) | >= 45 | 62.3 | 65.7 | 53.3 |
+| start-up (us) | <= 10 | 7.8 | 7.5 | 5.9 |
+| gain under mismatch, 10 samples (mV/photon) | 1.28 to 1.92 | 1.54 to 1.74 |  |  |
+| zero level under mismatch, 10 samples (V) | 0.15 to 0.30 | 0.211 to 0.236 |  |  |
+| CSA supply share under mismatch, 10 samples (mV) | <= 0.8 | 3.19, fails |  |  |
 
 The drawn core passes DRC and LVS, and the CSA loop on its extracted netlist keeps at least 56.9 deg from
 C_f,min to C_f,max over the three corners (`rimpix_core`, SIGNOFF PASS). In the channel the pre-charge puts
@@ -62,18 +65,18 @@ samples.
 
 Three rows are still missed, each after three recorded attempts (`doc/design_notes.rst`):
 
-- ENC: the CSA alone gives 79 to 87 e- and the FCF amplifier's sampled pair 83 to 89 e-; the amplifier's input
+- ENC: the CSA alone gives 78 to 87 e- and the FCF amplifier's sampled pair 81 to 90 e-; the amplifier's input
   pair runs at 0.46 mS, below the planned 0.7 mS, because the store settling at slow_cold took its current.
 - Supply step: vfcf moves within a frame, coupled onto its high-impedance line by the pixel's and the tune
-  loop's inputs, and the CSA's bias current follows the step (the CSA share alone is 2.7 to 3.1 mV).
-- Settle at slow_cold: a frame after a full frame carries a residue on the FCF summing node into its
-  baseline.
+  loop's inputs, and the CSA's bias current follows the step (the CSA share alone is 2.8 to 3.2 mV).
+- Settle at typical (0.53 mV) and slow_cold (3.57 mV): a frame after a full frame carries a residue on the
+  FCF summing node into its baseline.
 
-CI took 18.9 minutes on 8 cores. Bench times in that run (eight runs sharing the cores, s, typical / slow_cold /
-fast_hot): supply 614 / 611 / 493, transfer 536 / 557 / 503, frame 308 / 369 / 321, gain 278 / 311 / 244,
-settle 250 / 253 / 182, startup 122 / 116 / 115, stability 70 / 73 / 66, noise 31 / 36 / 19, power 107; the
-DAC bench about 11 s a sample (60), mismatch_gain about 88 s a sample (10, three frames each), mismatch_supply
-about 16 s a sample (10).
+CI took 26.4 minutes on 8 cores. Bench times in that run (eight runs sharing the cores, s, typical / slow_cold /
+fast_hot): supply 658 / 544 / 554, transfer 468 / 481 / 488, frame 401 / 483 / 348, gain 373 / 363 / 370 and
+314 / 312 / 319 at 1.08 V and 85 C, settle 238 / 211 / 223, startup 375 / 385 / 354, stability 53 / 57 / 51,
+noise 21 / 21 / 19, power 98; the DAC bench about 12 s a sample (60), injection about 42 s a sample (30),
+mismatch_gain about 111 s a sample (10, three frames each), mismatch_supply about 17 s a sample (10).
 
 ![frame sequence at typical](doc/frame_typical.png)
 
