@@ -3,8 +3,7 @@ rimpix mismatch_supply: cancellation of a 50 mV vdda step between the CSA input 
 * flip (75 ns), and prints what the FCF's windows read of the difference: 1.2 x the signal-window mean less
 * the baseline-window mean of the CSA output. R_in returns its current into a 0.5 V virtual ground that
 * stands for the FCF's summing node, so the row holds the CSA's own part of the supply step.
-* vtune where the tune loop locks on periph_tune at slow_cold, typical and fast_hot, keyed by vddh.
-.param vtune_set = {vddh < 2.4 ? 1.72 : (vddh > 2.6 ? 1.20 : 1.50)}
+.include benches/lib/vtune.sp
 .param dstep=0
 .include spice/csa_core.sp
 

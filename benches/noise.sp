@@ -5,8 +5,7 @@ rimpix noise: ENC estimate from .noise at each instant of the frame, gated and s
 * Lower limits of the integrals, all printed: 1 kHz for the gated terms (|G(f)|^2 falls as f^2 below 1 MHz),
 * 1 kHz for the sampled pair (its weight falls as f^2 below 1 MHz) and 1 kHz for the terms that count once
 * (the zero level is taken afresh at least every millisecond).
-* vtune where the tune loop locks on periph_tune at slow_cold, typical and fast_hot, keyed by vddh.
-.param vtune_set = {vddh < 2.4 ? 1.72 : (vddh > 2.6 ? 1.20 : 1.50)}
+.include benches/lib/vtune.sp
 .param store = 0
 .include spice/csa_core.sp
 .include spice/fcf.sp

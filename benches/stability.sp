@@ -5,8 +5,7 @@ rimpix stability: loop gain of every feedback loop by Tian's double injection
 * each loop to the end of its range. The periphery's loops are second instances of the buffers and of the
 * tune amplifier, fed from the bias block's own internal nodes and loaded as in the channel.
 .param iforce=0 ishift=0
-* vtune where the tune loop locks on periph_tune at slow_cold, typical and fast_hot, keyed by vddh.
-.param vtune_set = {vddh < 2.4 ? 1.72 : (vddh > 2.6 ? 1.20 : 1.50)}
+.include benches/lib/vtune.sp
 .include benches/lib/sar_load.sp
 * The tune loop is probed through its parts, so its file is included whole. The CSA loop is opened on the
 * schematic of the core's children; the drawn core's own loop is held on its extracted netlist by the core

@@ -8,8 +8,8 @@ rimpix transfer: 0 to 1000 photons, read at the SAR-DAC
 * PHOTONS AT THE FLIP, one frame each after a warm-up frame
 * The tune loop still locks through the first frames, and at fast_hot it moved the zero level by more than a
 * photon from one frame to the next, so an empty frame follows the one-photon frame and the zero level is the
-* mean of the empty frames on either side of it, as in the gain bench. The close pair at 990 and 1000 photons catches an
-* output that clips just below 1000.
+* mean of the empty frames on either side of it, as in the gain bench. The close pair at 990 and 1000 photons
+* catches an output that clips just below 1000.
 iph2 0 det pulse(0 {1*iph} {start+2*frame+70n} 0.5n 0.5n 4.5n 10u)
 iph4 0 det pulse(0 {10*iph} {start+4*frame+70n} 0.5n 0.5n 4.5n 10u)
 iph5 0 det pulse(0 {100*iph} {start+5*frame+70n} 0.5n 0.5n 4.5n 10u)

@@ -4,8 +4,7 @@ FCF amplifier loop gain with its load
 .include spice/rin.sp
 .include spice/fcf_ota.sp
 .include benches/lib/sar_load.sp
-* vtune where the tune loop locks on periph_tune at slow_cold, typical and fast_hot, keyed by vddh.
-.param vtune_set = {vddh < 2.4 ? 1.72 : (vddh > 2.6 ? 1.20 : 1.50)}
+.include benches/lib/vtune.sp
 .param mode = 0
 .param s0_on = {mode == 0 ? 1 : 0}
 .param sar_on = {mode == 1 ? 1 : 0}

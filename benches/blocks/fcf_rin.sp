@@ -1,8 +1,7 @@
 R_in against the trim voltage and the signal swing
 .option method=gear reltol=1e-4
 .include spice/rin.sp
-* vtune where the tune loop locks on periph_tune at slow_cold, typical and fast_hot, keyed by vddh.
-.param vtune_set = {vddh < 2.4 ? 1.72 : (vddh > 2.6 ? 1.20 : 1.50)}
+.include benches/lib/vtune.sp
 
 * 0.12 V across, as in the tune replica
 va a 0 0.62

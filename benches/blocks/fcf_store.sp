@@ -7,8 +7,7 @@ FCF store settling with the SAR-DAC holding the other end of the swing
 .include benches/lib/sar_load.sp
 
 * The tune loop would hold R_in at 1/(k f C_sc), which follows the MIM corner.
-* vtune where the tune loop locks on periph_tune at slow_cold, typical and fast_hot, keyed by vddh.
-.param vtune_set = {vddh < 2.4 ? 1.72 : (vddh > 2.6 ? 1.20 : 1.50)}
+.include benches/lib/vtune.sp
 .param vrest = 0.62
 .param dv1 = 0
 .param dv2 = 0

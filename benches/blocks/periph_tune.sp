@@ -22,8 +22,8 @@ xrclk clks tclk 0 rppd w=1u l=1.8u
 
 xdut tclk vcsa vfcf ib_tune vtune vddt vddh 0 tune
 * The plate phases' shifters are cross-coupled pairs, and those of the two phases hold each other; the nodeset
-* gives them the state of the clock at zero, p1 low and p2 high, which Newton's method does not find alone at
-* typical devices, 1.08 V and 85 C.
+* gives them the state of the clock at zero, p1 low and p2 high. Without it the operating point failed at typical
+* devices, 1.08 V and 85 C, in a cut with four such shifters.
 .nodeset v(xdut.xls1.q)={vddh} v(xdut.xls1.qb)=0 v(xdut.xls2.q)=0 v(xdut.xls2.qb)={vddh} v(xdut.p1h)=0 v(xdut.p2h)={vddh}
 
 * PIXEL R_IN ON THE TUNED LINE, 0.12 V ACROSS

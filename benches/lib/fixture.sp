@@ -41,8 +41,8 @@ xsar out sample 0 sar_load
 * Each level shifter is a cross-coupled pair, which Newton's method meets at its balance point. The nodeset gives
 * every pair the state that its input holds at the start of a frame (rst and fsh high, the rest low), and the
 * tune loop's plate phases, whose shifters hold each other, the state with p1 low and p2 high, outputs too.
-* Without it the operating point at slow_cold and at ss, 1.08 V, 85 C fails in gmin and source stepping and then
-* in ngspice's transient fallback, which stalls on the bias block's HBT.
+* Without it the operating point at slow_cold (and at ss, 1.08 V, 85 C in a cut with four tune shifters) fails
+* in gmin and source stepping and then in ngspice's transient fallback, which stalls on the bias block's HBT.
 .nodeset v(xdut.xdrivers.xlrst.q)=0 v(xdut.xdrivers.xlrst.qb)={vddh} v(xdut.xdrivers.xlrst.r)=0
 + v(xdut.xdrivers.xlfsh.q)=0 v(xdut.xdrivers.xlfsh.qb)={vddh} v(xdut.xdrivers.xlfsh.r)=0
 + v(xdut.xdrivers.xlhold.q)=0 v(xdut.xdrivers.xlhold.qb)={vddh} v(xdut.xdrivers.xlhold.r)=0
