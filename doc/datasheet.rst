@@ -88,7 +88,7 @@ Frame
    * - 7
      - 70 to 80
      - flip
-     - integrates; a photon is expected here
+     - integrates; a photon is expected from 70 to 75 ns, as the gain benches inject it
      - S0 off, capacitor turned over
    * - 8 to 12
      - 80 to 130
@@ -264,6 +264,8 @@ Known limitations
   which alone gives 2.8 to 3.2 mV.
 - At slow_cold a frame after a full frame carries a residue on the FCF summing node into its baseline, and
   the settle bench reads 3.57 mV.
+- A photon that arrives after 75 ns reaches the signal window before the CSA has settled and gives less gain; at
+  slow_cold its gain falls below the minimum of the gain row.
 - The flip is not within 1 mV by 80 ns; the error is a pedestal at typical and partly depends on the signal at
   slow_cold.
 - The tune loop locks to 0.1 % only 240 to 1520 ns after its operating point at the three corners and 600

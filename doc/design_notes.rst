@@ -435,6 +435,12 @@ Channel and benches
   with the 5 ns step cap, so those ramps run at 2 ns. The core's and the FCF's currents settle 2.2 to 3.6 us
   after the ramps, and the slowest signal is still vtune (8.3 / 7.5 / 6.1 us at typical / slow_cold /
   fast_hot, signoff sim on the extracted core).
+- **The datasheet left the photon's arrival time within cycle 7 open.** It said only that a photon is expected
+  in the flip cycle, 70 to 80 ns. S0 closes for the signal window at 80 ns, so a photon late in that cycle
+  reaches the window while the CSA is still settling its step, the window averages less of it, and the gain
+  falls; at slow_cold, where the CSA is slowest, a late photon misses the gain row. The gain benches inject
+  each photon from 70 to 75.5 ns, and no project bench runs a later arrival. The datasheet now states the 70 to
+  75 ns window and lists the late arrival among its known limitations.
 
 Injection path
 --------------

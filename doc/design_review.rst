@@ -207,3 +207,8 @@ apart from the channel benches. The faults found are kept here with the same col
      - breaks dac_charge
      - Break-before-make pair, mirror beside it, drain on a 6 fF track.
      - ``injection_charge_corners``
+   * - 22
+     - A photon late in cycle 7 meets S0's signal window before the CSA settles and gives less gain.
+     - breaks gain
+     - The datasheet states the 70 to 75 ns window.
+     - not run; datasheet limitation
