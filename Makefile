@@ -37,7 +37,9 @@ gmid:
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 CORE_SOURCES := layout/csa_core.py layout/pcell.py spice/csa_core.sp spice/csa_amp.sp spice/csa_feedback.sp spice/inj_cell.sp
 
+# The latch-up reach is measured on every part of each N+ diffusion, which the kit's deck does not do (rule LU.b).
 layout: deps build/gds/csa_core.gds
+	$(PYTHON) -m rimpix.latchup build/gds/csa_core.gds
 
 build/gds/csa_core.gds: $(CORE_SOURCES)
 	KLAYOUT_PYTHON=$(KLAYOUT_PYTHON) $(PYTHON) layout/csa_core.py $@

@@ -222,7 +222,8 @@ The CSA core is drawn by ``layout/csa_core.py``, which places the kit's PCells, 
 own, and wires them with gdstk (``make layout``). The input pair is split ABBA between dummies with its
 cascodes on one side and the injection pair on the other, the held node's capacitor and its switch sit next
 to it, the folding sources, their resistors and the clamps share one row, and the compression device sits
-beside the feedback MIM.
+beside the feedback MIM. An NMOS whose diffusion would reach over 15 um from its substrate tie (the tail
+source) has a tie on each side.
 
 .. list-table::
    :header-rows: 1
@@ -233,14 +234,17 @@ beside the feedback MIM.
      - 151.8 x 233.0 um (35 372 um2), 71 devices
    * - DRC (kit deck, one thread)
      - no errors; density and antenna rules not run
+   * - Latch-up reach (``rimpix.latchup``, every part of each N+ diffusion)
+     - 10.6 um at most from a substrate tie, against 20 um (LU.b)
    * - LVS (Magic, netgen)
      - match
    * - Extracted wiring capacitance
-     - 1364 fF in all; det 33.0 fF, out 26.7 fF, det to out 3.2 fF
+     - 1365 fF in all; det 33.0 fF, out 26.7 fF, det to out 3.2 fF
    * - CSA loop on the extracted core, C_f,min to C_f,max
      - least phase margin 56.9 deg over the three corners
 
-These figures are from the same run. The planted layout fault
+These figures are from one ``signoff run signoff/rimpix_core.toml`` on the extracted layout, and the
+latch-up reach from ``make layout`` on the same GDS. The planted layout fault
 (``faults/crossed_centroid.patch``, one gate of the input pair's centroid wired to the held node) is caught
 by LVS.
 

@@ -294,6 +294,11 @@ Layout
   their own net's terminals.
 - **Core bench passed a failed run.** ``! grep`` does not stop a ``bash -e`` script, so the bench's error
   guard is an ``if``.
+- **Tail source out of latch-up reach.** The far fingers of the 19.3 um wide tail source xmt lay 20.25 um
+  from its one substrate tie, against the 20 um of LU.b. The kit's deck passes a diffusion once any part of it
+  is in reach, so signoff's DRC showed nothing. An NMOS whose diffusion reaches over 15 um from its tie now
+  has a second tie on its right, and ``make layout`` measures the reach of every part of each N+ diffusion
+  (``rimpix.latchup``): 10.6 um at most.
 
 Channel and benches
 -------------------

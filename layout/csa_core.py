@@ -24,6 +24,7 @@ PITCH = 0.7  # tracks and spines
 MIN_APART = 0.65  # between the stubs of one row
 GAP = 2.0  # between devices of a row
 MAX_SEGMENT = 25.0  # longest rppd segment
+LATCHUP_REACH = 15.0  # N+ diffusion to its nearest substrate tie: LU.b allows 20 um, 5 um kept in hand
 
 
 def snap(value):
@@ -204,6 +205,12 @@ def mos(library, name, model, nets, w, l, ng):
     tap_centre = tap_x + tap_width / 2
     stack(device.cell, tap_centre, tap_height / 2, 1)
     device.terminals.append((body, tap_centre, tap_height / 2))
+    # a second substrate tie on the right of a wide NMOS, so that no N+ diffusion lies over LATCHUP_REACH from a tie
+    if kind != "pmos" and width - (tap_x + tap_width) > LATCHUP_REACH:
+        right_x = max(width - (tap_x + tap_width), gate_x + MIN_APART + 0.1 - tap_width / 2)
+        device.cell.add(gdstk.Reference(tap, (right_x, 0)))
+        stack(device.cell, right_x + tap_width / 2, tap_height / 2, 1)
+        device.terminals.append((body, right_x + tap_width / 2, tap_height / 2))
     if kind == "nmosHV":
         box(device.cell, THICKOX, -0.27, -0.52, width + 0.27, height + 0.9)
     return device

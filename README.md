@@ -56,7 +56,8 @@ and their reasons are in `signoff/pending`.
 | zero level under mismatch, 10 samples (V) | 0.15 to 0.30 | 0.211 to 0.236 |  |  |
 | CSA supply share under mismatch, 10 samples (mV) | <= 0.8 | 3.19, fails |  |  |
 
-The drawn core passes DRC and LVS, and the CSA loop on its extracted netlist keeps at least 56.9 deg from
+The drawn core passes DRC and LVS, no part of an N+ diffusion lies over 10.6 um from a substrate tie (LU.b
+allows 20 um; `make layout`), and the CSA loop on its extracted netlist keeps at least 56.9 deg from
 C_f,min to C_f,max over the three corners (`rimpix_core`, SIGNOFF PASS). In the channel the pre-charge puts
 p1 on vpre and p2 on the OTA output, so the output is a correlated double sample of the summing node and vpre
 (0.20 V) is the zero level. The ENC estimate comes from .noise runs: gated terms through R_in weighted by the
@@ -98,6 +99,7 @@ mismatch_gain about 111 s a sample (10, three frames each), mismatch_supply abou
 | `spice/channel.sp` | the pixel and its periphery |
 | `rtl/sequencer.sv` | the frame sequencer |
 | `layout/csa_core.py` | the drawn core: the kit's PCells, made one at a time by KLayout, placed and wired by gdstk |
+| `rimpix/latchup.py` | the drawn core's latch-up reach: every part of each N+ diffusion to its nearest substrate tie, which `make layout` holds to the 20 um of LU.b |
 
 ## Running
 
