@@ -113,7 +113,7 @@ pre-charge, so that a large frame leaves nothing in the next one.
 Results
 -------
 
-Every figure is from one ``.ci/run`` of commit c5929ed in a clean clone, which ran ``signoff run`` on
+Every figure is from one ``.ci/run`` of commit e75d268 in a clean clone, which ran ``signoff run`` on
 ``signoff/rimpix.toml`` and ``signoff/rimpix_core.toml`` with the corners typical (tt, 1.20 V, 27 C),
 slow_cold (ss, 1.08 V, -20 C) and fast_hot (ff, 1.32 V, 85 C). The channel benches simulate the drawn CSA
 core from its extracted netlist and every other block from its schematic; the mismatch rows run 10
@@ -142,7 +142,7 @@ their reasons are in ``signoff/pending``.
    * - compression, least slope (uV/photon)
      - >= 10
      - 202
-     - 151
+     - 150
      - 200
    * - ENC, .noise estimate (e- rms)
      - <= 130

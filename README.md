@@ -28,9 +28,9 @@ quiet 2.5 V supply vddh, so a step on the analog supply vdda reaches no switch g
 
 ## Results
 
-Every figure is from one `.ci/run` of commit c5929ed in a clean clone, which ran `signoff run` on
+Every figure is from one `.ci/run` of commit e75d268 in a clean clone, which ran `signoff run` on
 `signoff/rimpix.toml` and `signoff/rimpix_core.toml` with the corners typical (tt, 1.20 V, 27 C), slow_cold
-(ss, 1.08 V, -20 C) and fast_hot (ff, 1.32 V, 85 C) in 26.4 minutes on 8 cores. The channel benches simulate
+(ss, 1.08 V, -20 C) and fast_hot (ff, 1.32 V, 85 C) in 32.6 minutes on 8 cores. The channel benches simulate
 the drawn CSA core from its extracted netlist and every other block from its schematic. The mismatch rows run
 10 fixed-seed samples at typical, the DAC rows 20 at each corner and the injection row 10 at each corner. The
 gain row at 1.08 V and 85 C takes each corner's devices and passives at that supply and temperature. Open rows
@@ -40,7 +40,7 @@ and their reasons are in `signoff/pending`.
 |---|---|---|---|---|
 | gain (mV/photon) | 1.28 to 1.92 | 1.62 | 1.33 | 1.69 |
 | gain at 1.08 V and 85 C (mV/photon) | 1.28 to 1.92 | 1.53 | 1.31 | 1.61 |
-| compression, least slope (uV/photon) | >= 10 | 202 | 151 | 200 |
+| compression, least slope (uV/photon) | >= 10 | 202 | 150 | 200 |
 | ENC, .noise estimate (e- rms) | <= 130 | 136, fails | 135, fails | 152, fails |
 | supply step (mV) | <= 0.8 | 11.1, fails | 10.5, fails | 7.2, fails |
 | settle at 40 ns of store (mV) | <= 0.5 | 0.53, fails | 3.57, fails | 0.21 |
@@ -73,11 +73,13 @@ Three rows are still missed, each after three recorded attempts (`doc/design_not
 - Settle at typical (0.53 mV) and slow_cold (3.57 mV): a frame after a full frame carries a residue on the
   FCF summing node into its baseline.
 
-CI took 26.4 minutes on 8 cores. Bench times in that run (eight runs sharing the cores, s, typical / slow_cold /
-fast_hot): supply 658 / 544 / 554, transfer 468 / 481 / 488, frame 401 / 483 / 348, gain 373 / 363 / 370 and
-314 / 312 / 319 at 1.08 V and 85 C, settle 238 / 211 / 223, startup 375 / 385 / 354, stability 53 / 57 / 51,
-noise 21 / 21 / 19, power 98; the DAC bench about 12 s a sample (60), injection about 42 s a sample (30),
-mismatch_gain about 111 s a sample (10, three frames each), mismatch_supply about 17 s a sample (10).
+CI took 32.6 minutes on 8 cores, over the 30 minutes aimed at; the same benches took 26.4 minutes in the
+run of c5929ed on a faster machine. Bench times in the run of e75d268 (eight runs sharing the cores, s,
+typical / slow_cold / fast_hot): supply 837 / 711 / 646, transfer 648 / 652 / 602, frame 548 / 604 / 473, gain
+480 / 519 / 526 and 391 / 366 / 382 at 1.08 V and 85 C, settle 258 / 271 / 272, startup 428 / 468 / 401,
+stability 75 / 66 / 72, noise 28 / 25 / 29, power 139; the DAC bench about 14 s a sample (60), injection about
+46 s a sample (30), mismatch_gain about 136 s a sample (10, three frames each), mismatch_supply about 22 s a
+sample (10).
 
 ![frame sequence at typical](doc/frame_typical.png)
 
