@@ -200,17 +200,16 @@ def mos(library, name, model, nets, w, l, ng):
     else:
         tap = pcell(library, "ptap1", w="0.78u", l=f"{tap_height:g}u")
         tap_x = -1.68 if kind == "nmos" else -2.0
-    device.cell.add(gdstk.Reference(tap, (tap_x, 0)))
     tap_width = max(x1 for _, _, x1, _ in shapes_on(tap, ACTIV))
-    tap_centre = tap_x + tap_width / 2
-    stack(device.cell, tap_centre, tap_height / 2, 1)
-    device.terminals.append((body, tap_centre, tap_height / 2))
+    taps = [tap_x]
     # a second substrate tie on the right of a wide NMOS, so that no N+ diffusion lies over LATCHUP_REACH from a tie
-    if kind != "pmos" and width - (tap_x + tap_width) > LATCHUP_REACH:
-        right_x = max(width - (tap_x + tap_width), gate_x + MIN_APART + 0.1 - tap_width / 2)
-        device.cell.add(gdstk.Reference(tap, (right_x, 0)))
-        stack(device.cell, right_x + tap_width / 2, tap_height / 2, 1)
-        device.terminals.append((body, right_x + tap_width / 2, tap_height / 2))
+    far = width - (tap_x + tap_width)
+    if kind != "pmos" and far > LATCHUP_REACH:
+        taps.append(max(far, gate_x + MIN_APART + 0.1 - tap_width / 2))
+    for x in taps:
+        device.cell.add(gdstk.Reference(tap, (x, 0)))
+        stack(device.cell, x + tap_width / 2, tap_height / 2, 1)
+        device.terminals.append((body, x + tap_width / 2, tap_height / 2))
     if kind == "nmosHV":
         box(device.cell, THICKOX, -0.27, -0.52, width + 0.27, height + 0.9)
     return device
